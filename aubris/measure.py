@@ -177,6 +177,54 @@ def code_steps(time, bits, high, merge=100e-9):
     return [step for k, step in enumerate(steps) if k == 0 or step[1] != steps[k - 1][1]]
 
 
+def pulses(time, signal, level):
+    """Every high pulse of a signal as (rise, fall), both crossings of the level."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.shape != signal.shape:
+        raise MeasureError("the signal has another length than the time")
+    found = []
+    after = float(time[0]) - 1.0
+    while True:
+        try:
+            rise = first_crossing(time, signal, level, after=after)
+        except MeasureError:
+            return found
+        fall = first_crossing(time, signal, level, rising=False, after=rise)
+        found.append((rise, fall))
+        after = fall
+
+
+def turn_off(time, signal, start, end, level, wait=1e-6):
+    """First time after start from which the signal stays below level until end, and its peak from start + wait to end."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    chosen = np.nonzero((time >= start) & (time <= end))[0]
+    if chosen.size == 0:
+        raise MeasureError(f"no samples between {start:.3g} and {end:.3g} s")
+    above = chosen[np.abs(signal[chosen]) >= level]
+    if above.size and above[-1] == chosen[-1]:
+        raise MeasureError(f"the signal is still at {signal[chosen[-1]]:.4g} at {time[chosen[-1]]:.3g} s, above {level:.3g}")
+    first = chosen[0] if above.size == 0 else above[-1] + 1
+    later = (time >= start + wait) & (time <= end)
+    if not later.any():
+        raise MeasureError(f"no samples between {start + wait:.3g} and {end:.3g} s")
+    return float(time[first]), float(max(np.abs(signal[later])))
+
+
+def recovery(time, signal, reference, start, back, end):
+    """Peak of the signal above the reference between start and end, and its settling within 1 % after back."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.shape != signal.shape:
+        raise MeasureError("the signal has another length than the time")
+    if not reference > 0:
+        raise MeasureError(f"reference {reference:.4g} is not a positive current")
+    chosen = (time >= start) & (time <= end)
+    if not chosen.any() or not back < end <= time[-1]:
+        raise MeasureError(f"the run ends at {time[-1]:.3g} s, before the window {start:.3g} to {end:.3g} s")
+    peak = float(max(signal[chosen])) - reference
+    settle = settled(time, signal, reference, 0.01 * reference, back, end) - back
+    return peak, settle
+
+
 def mean_between(time, signal, start, end):
     """Time-weighted mean of a signal between two times."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)

@@ -22,8 +22,8 @@ def show(name, value):
 
 
 def dnl(where):
-    table = measure.read_table(where / "dnl.txt", ["codes", "sink"])
-    codes, currents = table["codes"][0], measure.single(table, "sink")
+    table = measure.read_table(where / "dnl.txt", ["v-sweep", "sink"])
+    codes, currents = table["v-sweep"][0], measure.single(table, "sink")
     whole = np.abs(codes - np.round(codes)) < 1e-6
     currents = currents[whole][np.argsort(codes[whole])]
     if len(currents) != 256:
@@ -118,6 +118,18 @@ def trim_code(table, high):
     if missing:
         raise measure.MeasureError(f"no column {missing[0]}")
     return sum(int(table[name][0][-1] > high) << (4 - k) for k, name in enumerate(bits))
+
+
+def trim_code_at(table, high, when):
+    """The trim code that the logic drives at a given time."""
+    bits = ["trim4", "trim3", "trim2", "trim1", "trim0"]
+    missing = [name for name in bits if name not in table]
+    if missing:
+        raise measure.MeasureError(f"no column {missing[0]}")
+    time = table["time"][0]
+    if not time[0] <= when <= time[-1]:
+        raise measure.MeasureError(f"{when:.3g} s is outside the run")
+    return sum(int(np.interp(when, time, table[name][0]) > high) << (4 - k) for k, name in enumerate(bits))
 
 
 def cal(where):
@@ -494,9 +506,109 @@ def late_ref(where):
     show("i128_error_pct", 100 * (final - expected) / expected)
 
 
+# Pin waveform of benches/dropout.sp, in us
+DROPOUT_FALL_US = 2.0
+DROPOUT_RETURN_US = 7.1
+DROPOUT_BACK_US = 8.1
+
+
+def dropout(where):
+    names = ["pin_voltage", "sink", "gate", "low", "cc"]
+    table = measure.read_table(where / "dropout.txt", ["time", *names])
+    time = table["time"][0]
+    pin, sink, gate, low, cc = (measure.single(table, name) for name in names)
+    fall, back = DROPOUT_FALL_US * 1e-6, DROPOUT_BACK_US * 1e-6
+    end = time[-1]
+
+    # Current before the dip, and the pin's lowest level
+    before = measure.mean_between(time, sink, fall - 1e-6, fall - 0.1e-6)
+    show("i_code_ma", 1e3 * before)
+    show("pin_low_v", min(pin))
+    dip = (time >= fall) & (time <= back)
+    show("gate_max_v", max(gate[dip]))
+    show("monitor_low", float(max(low[dip]) > 0.5 * corner_value("VDD")))
+
+    # Peak and settling once the pin starts back
+    peak, settle = measure.recovery(time, sink, before, DROPOUT_RETURN_US * 1e-6, back, end - 0.1e-6)
+    show("peak_over_lsb", peak / LSB)
+    show("recover_us", 1e6 * settle)
+    final = measure.mean_between(time, sink, end - 1e-6, end - 0.1e-6)
+    show("final_error_pct", 100 * (final - before) / before)
+
+
+# Clock gap of benches/disable.sp, in us
+CLOCK_STOP_US = 48.0
+CLOCK_START_US = 61.0
+
+
+def disable(where):
+    bits = ["trim4", "trim3", "trim2", "trim1", "trim0"]
+    names = ["ready", "sink", "disable", "recal", "clock", "cal", "gate"]
+    table = measure.read_table(where / "disable.txt", ["time", *names, *bits])
+    time = table["time"][0]
+    ready, sink, request, recal, clock, cal, gate = (measure.single(table, name) for name in names)
+    high = 0.5 * corner_value("DVDD")
+    end = time[-1]
+
+    # Both disable pulses, the first with the clock running and the second with it stopped
+    pulses = measure.pulses(time, request, high)
+    if len(pulses) != 2:
+        raise measure.MeasureError(f"disable shows {len(pulses)} pulses, not 2")
+    stop, start = CLOCK_STOP_US * 1e-6, CLOCK_START_US * 1e-6
+    if not (pulses[0][1] < stop < pulses[1][0] and pulses[1][1] < start):
+        raise measure.MeasureError("the second disable pulse is not inside the clock's gap")
+    if max(clock[(time > stop + 0.1e-6) & (time < start - 0.1e-6)]) > high:
+        raise measure.MeasureError("the clock runs inside its gap")
+
+    # Full-scale current before the first pulse, and the trim code that it ran with
+    before = measure.mean_between(time, sink, pulses[0][0] - 1e-6, pulses[0][0] - 0.1e-6)
+    show("i255_ma", 1e3 * before)
+    code = trim_code_at(table, high, pulses[0][0])
+    show("trim_code", code)
+
+    # Each pulse, off then back, each window ending at the next event
+    windows = [stop, start]
+    off, level, back, over = [], [], [], []
+    for (rise, fall), until in zip(pulses, windows):
+        off_at, peak_off = measure.turn_off(time, sink, rise, fall, 5e-6)
+        off.append(off_at - rise)
+        level.append(peak_off)
+        peak, settle = measure.recovery(time, sink, before, fall, fall, until)
+        back.append(settle)
+        over.append(peak)
+    for k, label in enumerate(["running", "stopped"]):
+        print(f"clock {label}: off {1e9 * off[k]:.0f} ns, {1e6 * level[k]:.3g} uA while disabled, "
+              f"back in {1e6 * back[k]:.3g} us, peak {over[k] / LSB:.3g} LSB above", flush=True)
+    show("off_us", 1e6 * max(off))
+    show("off_peak_ua", 1e6 * max(level))
+    show("on_us", 1e6 * max(back))
+    show("overshoot_lsb", max(over) / LSB)
+
+    # Trim, ready and cal untouched by either pulse
+    span = (time >= pulses[0][0] - 1e-6) & (time <= start)
+    kept = (trim_code_at(table, high, start) == code and min(ready[span]) > high and max(cal[span]) < high)
+    show("kept", float(kept))
+
+    # Calibration on request
+    requested = measure.first_crossing(time, recal, high, after=start)
+    dropped = measure.first_crossing(time, ready, high, rising=False, after=requested)
+    released = measure.first_crossing(time, ready, high, after=dropped)
+    show("recal_taken_us", 1e6 * (dropped - requested))
+    show("recal_ready_us", 1e6 * (released - requested))
+    # The code is applied on the clock edge that raises ready, so the window ends just before it
+    off_at, level = measure.turn_off(time, sink, dropped, released - 0.2e-6, 5e-6)
+    show("recal_off_us", 1e6 * (off_at - dropped))
+    show("recal_iout_ua", 1e6 * level)
+    final = measure.mean_between(time, sink, end - 1.5e-6, end - 0.1e-6)
+    show("recal_settle_us", 1e6 * (measure.settled(time, sink, final, 0.01 * final, released, end - 0.1e-6) - released))
+    show("recal_error_pct", 100 * (final - before) / before)
+    show("recal_trim_code", trim_code_at(table, high, end))
+    show("gate_v", float(np.interp(end, time, gate)))
+
+
 FIGURES = {"dnl": dnl, "comp": comp, "top": top, "cal": cal, "noise": noise, "noise_ka": noise_ka, "r1": r1,
            "order": order, "code0": code0, "drift": drift,
-           "latch_cal": latch_cal, "ramp": ramp, "late_ref": late_ref}
+           "latch_cal": latch_cal, "ramp": ramp, "late_ref": late_ref, "dropout": dropout, "disable": disable}
 
 
 def main(argv=None):

@@ -15,7 +15,8 @@ Bibias avdd ibias I = 10u * min(1, max(0, (v(avdd) - v(ibias)) / 0.2))
 Ribias avdd ibias 100meg
 
 * Laser stand-in
-Viout iout_source 0 {vout}
+* A bench can give the pin a waveform with alter @viout[pwl].
+Viout iout_source 0 dc {vout} pwl(0 {vout})
 Riout iout_source iout 1
 
 * Code as a level, decoded into the enable inputs by the bench
@@ -35,6 +36,7 @@ Vcal cal_source 0 0
 Vzero zero_hold 0 0
 Bzero zero_source 0 V = max({dvdd} * max(0, min(1, 1 - v(code_level))), v(zero_hold))
 Vstrobe strobe_source 0 0
+Vdisable disable_source 0 0
 Ben7 enable7_source 0 V = {dvdd} * ((floor((floor(v(code_level))) / 128) - 2 * floor((floor(v(code_level))) / 256)) + (v(code_level) - floor(v(code_level))) * ((floor((floor(v(code_level)) + 1) / 128) - 2 * floor((floor(v(code_level)) + 1) / 256)) - (floor((floor(v(code_level))) / 128) - 2 * floor((floor(v(code_level))) / 256))))
 Ben6 enable6_source 0 V = {dvdd} * ((floor((floor(v(code_level))) / 64) - 2 * floor((floor(v(code_level))) / 128)) + (v(code_level) - floor(v(code_level))) * ((floor((floor(v(code_level)) + 1) / 64) - 2 * floor((floor(v(code_level)) + 1) / 128)) - (floor((floor(v(code_level))) / 64) - 2 * floor((floor(v(code_level))) / 128))))
 Ben5 enable5_source 0 V = {dvdd} * ((floor((floor(v(code_level))) / 32) - 2 * floor((floor(v(code_level))) / 64)) + (v(code_level) - floor(v(code_level))) * ((floor((floor(v(code_level)) + 1) / 32) - 2 * floor((floor(v(code_level)) + 1) / 64)) - (floor((floor(v(code_level))) / 32) - 2 * floor((floor(v(code_level))) / 64))))
@@ -52,6 +54,7 @@ Rhalf half_source half 200
 Rcal cal_source cal 200
 Rzero zero_source zero 200
 Rstrobe strobe_source strobe 200
+Rdisable disable_source disable 200
 Renable7 enable7_source enable7 200
 Renable6 enable6_source enable6 200
 Renable5 enable5_source enable5 200
@@ -72,4 +75,4 @@ Creset rst_n 0 5f
 Xcore avdd dvdd 0 iout vref vref_por ibias
 + trim4 trim3 trim2 trim1 trim0 half cal zero strobe
 + enable7 enable6 enable5 enable4 enable3 enable2 enable1 enable0
-+ compare rst_n vgate vsense aubris_core
++ compare rst_n vgate vsense disable aubris_core

@@ -13,10 +13,11 @@ Aubris DNL over all codes at 1.5 V output
 .include ../spice/level_up.spice
 .include ../spice/level_down.spice
 .include ../spice/branch_switch.spice
+.include ../spice/pin_monitor.spice
 .include ../spice/aubris_core.spice
 
 * Options
-.option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl1=400
+.option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl1=400 itl2=400
 
 * Parameters
 .param code=0 trim_code=16 vout=1.5 ac_ref=0
@@ -29,30 +30,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Results, made before any analysis so that they outlive each operating point's plot
-let code = 0
-let current = vector(256)
-let gate = vector(256)
-
-* Every code as an operating point of its own
-* A DC sweep of the code needed gmin stepping at many points at ff_hot, so each
-* code is an operating point instead. With 400 iterations rather than 100 they
-* converge without gmin stepping, and without a reset between them the netlist
-* is not parsed again, which took a third of the run.
-while code < 256
-  alter vcode dc = code
-  op
-  let current[code] = -i(viout)
-  let gate[code] = v(vgate)
-  let code = code + 1
-end
+* Sweep the code level across every code
+* Each point starts from the one before, so at 400 iterations every code
+* converges without gmin stepping. This runs three times faster than an
+* operating point for each code, with the same currents.
+dc vcode 0 255 1
 
 * Write the currents for the measurement script
-setplot new
-let codes = vector(256)
-let sink = current
-let gate_line = gate
-setscale codes
+let sink = -i(viout)
+let gate_line = v(vgate)
 wrdata dnl.txt sink gate_line
 .endc
 .end

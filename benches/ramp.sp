@@ -49,8 +49,12 @@ Rcode0 dvdd code0 200
 * Load on ready
 Cready ready 0 20f
 
+* Disable and calibration request, held low
+Rdisable disable 0 200
+Rrecal recal 0 200
+
 * Device under test
-Xdut avdd dvdd 0 iout vref vref_por ibias clk code7 code6 code5 code4 code3 code2 code1 code0 ready aubris
+Xdut avdd dvdd 0 iout vref vref_por ibias clk code7 code6 code5 code4 code3 code2 code1 code0 ready disable recal aubris
 
 .control
 set num_threads=1

@@ -9,8 +9,8 @@ plan. The second review graded no severity, so its rows are graded here on the
 scale of the first.
 
 A review of the first circuit then read every block's netlist, ran the top
-bench at tt and read its waveform, and added P1 to P5. One reviewer confirmed
-P5 with one simulation.
+bench at tt and read its waveform, and added P1 to P6. One reviewer confirmed
+P5 and P6 with one simulation each.
 
 The table keeps each finding with its severity, the fix, the test or run that
 covers it, and the result so far. Every result names its bench and corner.
@@ -272,3 +272,21 @@ block, find the rows that cover it and rerun their benches.
      - ``late_ref``, extracted bank: 0.050 %, 0.052 % and 0.037 % at tt,
        ss_cold and ff_hot for either late input, trim code 15 at every corner. ``por``: every check passes at every
        corner.
+   * - P6
+     - serious
+     - With the laser pin pulled from 1.5 V to 0.2 V for 5 us at code 128 and
+       returned in 1 us (core bench, tt), vgate wound up from 1.165 V to
+       1.53 V and iout peaked at 12.5 mA against 6.40 mA on recovery. Nothing
+       bounded vgate while the output was out of compliance.
+     - A pin monitor (``pin_monitor``) compares iout with a third of vref_por
+       (0.4 V). While the pin is below it, the calibration switches clamp
+       vgate and discharge Cc as at code 0, so the current comes back from
+       zero when the pin recovers. The disable input shares the clamp.
+     - ``dropout``, a row of the project's own (``dropout_recovery``, at most
+       1 LSB): the pin returns from 0 V and from 0.2 V at codes 128 and 255,
+       at every corner.
+     - ``dropout``, extracted bank, tt: the same case without the monitor
+       (its output tied low in a copy of the run) winds vgate to 1.58 V and
+       peaks 131 LSB above the code's current. With it, vgate stays clamped
+       near 40 mV during the dip and the peak is below 0.001 LSB at every
+       case and corner (table in the datasheet).

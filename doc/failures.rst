@@ -435,3 +435,32 @@ Extracted DNL row judged on the schematic
    configuration replaces with its own cells. The row is then met on the
    layout, worst 0.200 LSB.
 :Run: ``signoff run signoff/sense_bank.toml``, tt, 8 samples.
+
+DNL operating points twice as slow as a sweep
+---------------------------------------------
+
+:Symptom: In the sign-off run of CI, each ``dnl`` sample took 374 to 859 s
+   on the extracted bank, the largest share of the CI time.
+:Cause: Every code's operating point started again from the bench's
+   nodeset. The first sweep of the code had used steps of a quarter code and
+   the default 50 iterations a point, and fell to gmin stepping at ff_hot.
+:Fix: A DC sweep in whole codes with 400 iterations a point (``itl2``), so
+   each code starts from the one before. No point fell to gmin stepping.
+:Run: ``dnl`` without mismatch, outside the sign-off, under the load of
+   other runs: 136 s against 261 s at tt and 90 s against 307 s at ff_hot,
+   with the same currents at codes 126 to 129 and 255 to the seven printed
+   digits.
+
+Output current wound up after a pin dropout
+-------------------------------------------
+
+:Symptom: With the pin pulled from 1.5 V to 0.2 V for 5 us at code 128 and
+   returned in 1 us, iout peaked 131 LSB above the code's current.
+:Cause: Nothing bounded vgate while the branches were out of saturation, so
+   the loop drove it to 1.58 V, and the current overshot until the loop
+   pulled it back.
+:Fix: ``pin_monitor`` clamps vgate and discharges Cc while the pin is below
+   0.4 V, as at code 0, so the current comes back from zero.
+:Run: ``dropout``, tt, code 128, pin 0.2 V, extracted bank, once with the
+   monitor's output tied low in a copy of the run (131 LSB) and once as
+   built (below 0.001 LSB).

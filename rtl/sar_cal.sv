@@ -6,6 +6,7 @@ module sar_cal (
     input  logic       rst_n,
     input  logic       compare,
     input  logic [7:0] code,
+    input  logic       recal,
     output logic [4:0] trim,
     output logic       half,
     output logic       cal,
@@ -37,6 +38,9 @@ module sar_cal (
     logic [7:0] code_previous;
     logic [7:0] code_agreed;
     logic [4:0] decided;
+    logic       recal_sample;
+    logic       recal_previous;
+    logic       recal_request;
 
     // Release reset synchronously
     synchroniser #(.WIDTH(1)) reset_sync (
@@ -53,6 +57,24 @@ module sar_cal (
         .d(code),
         .q(code_sample)
     );
+
+    // Synchronise the calibration request
+    synchroniser #(.WIDTH(1)) recal_sync (
+        .clk(clk),
+        .rst_n(reset_n),
+        .d(recal),
+        .q(recal_sample)
+    );
+
+    // Act on the request's rising edge only, so a held request calibrates once
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            recal_previous <= 1'b1;
+        else
+            recal_previous <= recal_sample;
+    end
+
+    assign recal_request = recal_sample && !recal_previous;
 
     // Take the bus only when two successive samples agree, because an asynchronous bus can be caught mid-change
     always_ff @(posedge clk or negedge reset_n) begin
@@ -135,8 +157,18 @@ module sar_cal (
                 end
 
                 RUN: begin
-                    zero   <= (code_agreed == 8'd0);
-                    enable <= code_agreed;
+                    if (recal_request) begin
+                        state      <= IDLE;
+                        bit_mask   <= 5'b10000;
+                        trim       <= 5'd16;
+                        half       <= 1'b0;
+                        zero       <= 1'b1;
+                        enable     <= '0;
+                        ready      <= 1'b0;
+                    end else begin
+                        zero   <= (code_agreed == 8'd0);
+                        enable <= code_agreed;
+                    end
                 end
             endcase
         end

@@ -3,7 +3,7 @@
 .subckt aubris_core avdd dvdd vss iout vref vref_por ibias
 + trim4 trim3 trim2 trim1 trim0 half cal zero strobe
 + enable7 enable6 enable5 enable4 enable3 enable2 enable1 enable0
-+ compare rst_n vgate vsense
++ compare rst_n vgate vsense disable
 
 * Bias and transconductor
 Xbias avdd vss ibias pbias pcasc nbias ncasc bias
@@ -12,7 +12,10 @@ Xtrim avdd vss trim4_a trim3_a trim2_a trim1_a trim0_a trim4_b trim3_b trim2_b t
 + half_a half_b fold_p fold_n pbias vref_por trim_dac
 
 * Calibration switches and latch
-Xcal avdd vss cal_a cal_b zero_a zero_b vref vref_por vsense vgate vcompare cal_switch
+Xcal avdd vss cal_a cal_b zero_a disable_a low vref vref_por vsense vgate vcompare cal_switch
+
+* Output pin monitor
+Xmonitor avdd vss iout vref_por pbias low pin_monitor
 Xlatch avdd vss vgate vcompare strobe_a latch latch_b strongarm
 
 * Power-on reset
@@ -29,6 +32,8 @@ Xup_half dvdd avdd vss half power_good half_a half_b level_up
 Xup_cal dvdd avdd vss cal power_good cal_a cal_b level_up
 Xup_zero dvdd avdd vss zero power_good zero_a zero_b level_up
 Xup_strobe dvdd avdd vss strobe power_good strobe_a strobe_b level_up
+* disable reaches the clamp through its shifter alone, never through the logic
+Xup_disable dvdd avdd vss disable power_good disable_a disable_b level_up
 Xup_enable7 dvdd avdd vss enable7 power_good enable7_a enable7_b level_up
 Xup_enable6 dvdd avdd vss enable6 power_good enable6_a enable6_b level_up
 Xup_enable5 dvdd avdd vss enable5 power_good enable5_a enable5_b level_up

@@ -1,16 +1,16 @@
 * Calibration logic in d_cosim
 
-.subckt sar_logic dvdd vss clk rst_n compare code7 code6 code5 code4 code3 code2 code1 code0
+.subckt sar_logic dvdd vss clk rst_n compare code7 code6 code5 code4 code3 code2 code1 code0 recal
 + trim4 trim3 trim2 trim1 trim0 half cal zero strobe
 + enable7 enable6 enable5 enable4 enable3 enable2 enable1 enable0 ready
 
 * Input bridges, threshold at half of DVDD
-Ainputs [clk rst_n compare code7 code6 code5 code4 code3 code2 code1 code0]
-+ [clk_d rst_n_d compare_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic_in
+Ainputs [clk rst_n compare code7 code6 code5 code4 code3 code2 code1 code0 recal]
++ [clk_d rst_n_d compare_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d recal_d] sar_logic_in
 .model sar_logic_in adc_bridge in_low={dvdd/2} in_high={dvdd/2}
 
 * Sequencer, compiled Icarus image of rtl/sar_cal.sv
-Asequencer [clk_d rst_n_d compare_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
+Asequencer [clk_d rst_n_d compare_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d recal_d]
 + [trim4_d trim3_d trim2_d trim1_d trim0_d half_d cal_d zero_d strobe_d
 + enable7_d enable6_d enable5_d enable4_d enable3_d enable2_d enable1_d enable0_d ready_d] sar_cal_image
 .model sar_cal_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar.vvp"]

@@ -184,7 +184,7 @@ def test_post_dnl_prints_figures(tmp_path, monkeypatch, capsys):
     currents = 50e-6 * np.arange(256.0)
     currents[128:] += 25e-6
     rows = [[k, currents[k], 1.2] for k in range(256)] + [[k + 0.5, 1.0, 1.2] for k in range(255)]
-    write(tmp_path / "dnl.txt", ["codes", "sink", "gate_line"], rows)
+    write(tmp_path / "dnl.txt", ["v-sweep", "sink", "gate_line"], rows)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["dnl"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())

@@ -18,6 +18,7 @@ module sar_cal_tb;
     logic       rst_n = 1'bx;
     logic       compare = 1'bx;
     logic [7:0] code = 8'd128;
+    logic       recal = 1'bx;
     logic [4:0] trim;
     logic       half;
     logic       cal;
@@ -41,6 +42,7 @@ module sar_cal_tb;
         .rst_n(rst_n),
         .compare(compare),
         .code(code),
+        .recal(recal),
         .trim(trim),
         .half(half),
         .cal(cal),
@@ -137,23 +139,18 @@ module sar_cal_tb;
         end
     endtask
 
-    // Release reset and follow the whole sequence clock by clock
-    task automatic calibrate(input real offset, input logic [7:0] code_value, output int result);
+    // Follow the sequence clock by clock from the given edge after its start
+    task automatic follow(input int first_edge, input real offset, input logic [7:0] code_value,
+                          output int result);
         logic [4:0] decided;
         logic [4:0] trial;
         int         edge_count;
         int         expected;
 
-        offset_lsb = offset;
-        code = code_value;
-        assert_reset();
-
-        @(negedge clk);
-        #150 rst_n = 1'b1;
         decided = 5'd0;
         trial = 5'd16;
 
-        for (edge_count = 1; edge_count <= RUN_CLOCK + 2; edge_count++) begin
+        for (edge_count = first_edge; edge_count <= RUN_CLOCK + 2; edge_count++) begin
             int step;
             int bit_number;
             int slot;
@@ -191,6 +188,45 @@ module sar_cal_tb;
                                                offset, trim, expected));
         $display("  offset %+6.2f LSB: trim %2d (nearest %2d), ready %0d clocks after release",
                  offset, trim, expected, RUN_CLOCK);
+    endtask
+
+    // Release reset and follow the whole sequence
+    task automatic calibrate(input real offset, input logic [7:0] code_value, output int result);
+        offset_lsb = offset;
+        code = code_value;
+        recal = 1'b0;
+        assert_reset();
+
+        @(negedge clk);
+        #150 rst_n = 1'b1;
+        follow(1, offset, code_value, result);
+    endtask
+
+    // Raise recal away from a clock edge for the given clocks, then follow the new sequence
+    task automatic recalibrate(input real offset, input int high_clocks, output int result);
+        int waited;
+
+        offset_lsb = offset;
+        @(negedge clk);
+        #113 recal = 1'b1;
+        waited = 0;
+        fork
+            begin
+                repeat (high_clocks) @(negedge clk);
+                #71 recal = 1'b0;
+            end
+        join_none
+
+        // Drop ready within the synchroniser's two clocks and one more
+        do begin
+            @(negedge clk);
+            waited++;
+            check(outputs_known(), {"unknown output while recal is taken: ", outputs_text()});
+        end while (ready === 1'b1 && waited < 4);
+        check(ready === 1'b0 && in_reset_state(),
+              $sformatf("recal not taken within %0d clocks: %s", waited, outputs_text()));
+        follow(RELEASE_CLOCKS, offset, code, result);
+        wait fork;
     endtask
 
     // Move the code bus with its bits spread around a clock edge
@@ -334,6 +370,37 @@ module sar_cal_tb;
                 code = 8'd77;
             end
         join
+
+        // Calibration again on request, at a new offset
+        $display("calibration on request");
+        calibrate(-2.2, 8'd128, result);
+        recalibrate(6.3, 3, result);
+        check(result == nearest_code(6.3), "recal must find the new offset's code");
+        recalibrate(-11.6, 40, result);
+        repeat (30) begin
+            @(negedge clk);
+            check(ready === 1'b1 && enable === 8'd128,
+                  {"a held recal must calibrate once: ", outputs_text()});
+        end
+
+        // A request during calibration is not queued
+        $display("recal during calibration");
+        offset_lsb = 4.4;
+        code = 8'd128;
+        recal = 1'b0;
+        assert_reset();
+        @(negedge clk);
+        #150 rst_n = 1'b1;
+        repeat (14) @(negedge clk);
+        #90 recal = 1'b1;
+        repeat (3) @(negedge clk);
+        #90 recal = 1'b0;
+        repeat (RUN_CLOCK) @(negedge clk);
+        repeat (20) begin
+            @(negedge clk);
+            check(ready === 1'b1 && trim === 5'(nearest_code(4.4)),
+                  {"recal during calibration: ", outputs_text()});
+        end
 
         // Reset in the middle of the search
         $display("reset during the search");

@@ -84,6 +84,8 @@ The project adds rows of its own for the cases that its design reviews raised:
 | clk | input | DVDD | 2 MHz clock of the calibration logic |
 | code[7:0] | input | DVDD | output current code, asynchronous to clk |
 | ready | output | DVDD | high once calibration is done and the code is applied |
+| disable | input | DVDD | asynchronous; high turns iout off within 1 us at any code, with or without clk, and keeps the trim code |
+| recal | input | DVDD | a rising edge, held for at least two clocks, reruns the calibration with iout off and ready low |
 
 ## Getting started
 
