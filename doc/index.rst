@@ -7,8 +7,10 @@ holds anywhere from 0.7 to 5.0 V on the pin. The block calibrates its own
 amplifier offset each time it powers up.
 
 The other documents in this folder are the datasheet (``datasheet.rst``), the
-table of the design reviews' findings (``design_review.rst``) and the design
-failures met so far (``failures.rst``).
+disable input, calibration on request and dropout protection
+(``output_control.rst``), the table of the design reviews' findings
+(``design_review.rst``) and the design failures met so far
+(``failures.rst``).
 
 How it works
 ------------
@@ -99,6 +101,10 @@ and the branches follow only when two successive samples of the whole bus
 agree, so a change is applied 5 clocks (2.5 us at 2 MHz) after it is stable.
 A bus caught in the middle of a change is never applied.
 
+``disable`` turns iout off within 1 us at any code without the clock, and
+``recal`` reruns the calibration. Both are described in
+``output_control.rst``.
+
 Running the benches
 -------------------
 
@@ -127,7 +133,8 @@ the README and in ``signoff/pending``.
      - Power-up to a closed loop at code 128 with mismatch
      - ``residual_mv``, ``trim_code``, ``pretrim_estimate_mv``
    * - ``dnl``
-     - Every code at 1.5 V output with a fixed trim, with mismatch
+     - A DC sweep of every code at 1.5 V output with a fixed trim, with
+       mismatch
      - ``max_lsb``, ``inl_lsb``
    * - ``comp``
      - Code 255 with the output swept from 0.66 to 5.04 V, then code 0 at 5.0 V
@@ -153,6 +160,15 @@ the README and in ``signoff/pending``.
      - Power-up at code 128 with ``vref_por`` (``late`` 0) or ``ibias``
        (``late`` 1) held off until 20 us after AVDD
      - ``i128_error_pct``
+   * - ``dropout``
+     - Core at code 128 or 255, the pin pulled to 0 V or 0.2 V (``pin``) for
+       5 us and returned in 1 us
+     - ``peak_over_lsb``, ``recover_us``, ``gate_max_v``
+   * - ``disable``
+     - Power-up at code 255, disable for 4 us with the clock running and for
+       2 us with it stopped, then a calibration request
+     - ``off_us``, ``off_peak_ua``, ``on_us``, ``overshoot_lsb``, ``kept``,
+       ``recal_iout_ua``, ``recal_error_pct``
 
 Note that the noise figure is an estimate from ``.noise``. The PDK gives a
 fully-on nfet_g5v0d10v5 a channel noise that is negative or not a number, so
