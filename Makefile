@@ -16,6 +16,7 @@ setup:
 include mk/logic.mk
 include mk/layout.mk
 include mk/pex.mk
+include mk/crossings.mk
 
 # Build the gm/ID tables from ngspice sweeps
 gmid: setup build/gmid/nfet_g5v0d10v5_tt.csv

@@ -245,9 +245,13 @@ Performance
      - 2.89
      - ``noise``
 
-The full-scale current follows the sheet resistance of res_high_po, which
-moves by about 15 % at the resistor corners, so its absolute value is held at
-tt only. The error against the corner's own unit resistor is held everywhere.
+The full-scale current follows the sheet resistance of res_high_po, so its
+absolute value is held at tt only. The error against the corner's own unit
+resistor is held everywhere. At tt the full scale is 14.93 mA with low
+resistance and 11.24 mA with high resistance (+16.8 and -12.1 %). Over the
+crossings of the corners it spans 10.81 mA (ff, 85 C, high resistance) to
+15.46 mA (ss, -40 C, low resistance), -15.4 to +21.0 % about tt, while the
+error stays within 0.14 % (bench ``top``, runs outside the sign-off).
 
 Drawn sense bank
 ----------------
@@ -314,9 +318,9 @@ samples at tt, is 0.200 LSB (``dnl_extracted`` in ``signoff run signoff/sense_ba
 What is not verified
 --------------------
 
-- The crossings of the corners (slow and cold at high supply, fast and hot at
-  low supply, passives against transistors) have not been run on the drawn
-  bank.
+- The crossings of the corners were run once, without mismatch, on each
+  block's shortest bench and on ``top``, outside the sign-off. Mismatch runs
+  (``cal``, ``dnl``) and the project's own rows were not run there.
 - Only the sense bank is drawn. Every other block is simulated as its
   schematic with estimated wire loads.
 - A ``vref`` that arrives after the calibration.

@@ -7,8 +7,9 @@ holds anywhere from 0.7 to 5.0 V on the pin. The block calibrates its own
 amplifier offset each time it powers up.
 
 The other documents in this folder are the datasheet (``datasheet.rst``), the
-table of the design reviews' findings (``design_review.rst``) and the design
-failures met so far (``failures.rst``).
+runs at the crossings of the corners (``crossings.rst``), the table of the
+design reviews' findings (``design_review.rst``) and the design failures met
+so far (``failures.rst``).
 
 How it works
 ------------
@@ -108,7 +109,9 @@ bench at one corner with::
 
     make bench BENCH=loop CORNER=ss_cold
 
-The benches that judge the specification are listed below. The figures are in
+``make crossings`` runs the block benches and ``top`` at the crossings of the
+corners, outside the sign-off. The benches that judge the specification are
+listed below. The figures are in
 the README and in ``signoff/pending``.
 
 .. list-table::

@@ -1,0 +1,29 @@
+# Corner crossings on the drawn bank
+
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSING_CORNERS := sf_cold fs_hot ff_hot_low ss_cold_high ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := ota trim latch level calsw por loop comp
+SPREAD_CORNERS := tt tt_rc_low tt_rc_high
+CROSSINGS_DIR := build/crossings
+
+# The whole-circuit runs come first, so the long ones share the two slots
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS) $(SPREAD_CORNERS),$(CROSSINGS_DIR)/top/$(corner)/sim.log) \
+	$(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSINGS_DIR)/$(bench)/$(corner)/sim.log))
+
+.PHONY: crossings crossing-runs
+
+# Run every crossing, at most two simulations at a time, then print the table
+crossings: setup rtl pex
+	$(MAKE) --no-print-directory -j2 crossing-runs
+	python3 -m aubris.crossings $(CROSSINGS_DIR)
+
+crossing-runs: $(CROSSING_RUNS)
+
+# A run that fails still leaves its log and exit status, so the table shows it.
+$(CROSSINGS_DIR)/%/sim.log: $(CROSSINGS_CONFIG) build/pex/sense_bank.spice
+	@mkdir -p $(@D)
+	@echo "crossing $(word 1,$(subst /, ,$*)) at $(word 2,$(subst /, ,$*))"
+	@/usr/bin/time -f "cpu_s = %U %S" -o $(@D)/time.txt \
+		$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) -j 1 --out $(@D)/run \
+		> $(@D)/sim.part 2>&1; echo "exit = $$?" >> $(@D)/sim.part
+	@mv $(@D)/sim.part $@

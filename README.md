@@ -68,7 +68,7 @@ The project adds rows of its own for the cases that its design reviews raised:
 | Largest iout before power_good, references on from the start or following AVDD | at most 5 uA | 1.63 | 0.55 | 0.96 | ramp |
 | Code-128 current with vref_por or ibias 20 us after AVDD | within 1 % | 0.050 | 0.052 | 0.037 | late_ref |
 
-`signoff run signoff/aubris.toml` ends with SIGNOFF PASS in CI (28 of 28 rows, 3 of 3 planted faults). `signoff run signoff/sense_bank.toml` ends with SIGNOFF PASS (DRC, LVS, extraction, the extracted DNL row and the planted layout fault) in a run of the working tree after its bench was changed to bring the other blocks' schematics itself, because the analog configuration lists the drawn bank alone. The extracted DNL row above is from that run. The drawn bank is DRC-clean in the kit's KLayout deck and in Magic's full rules, and LVS matches. The crossing runs are still missing and are listed in [signoff/pending](signoff/pending). One CI run took about 73 minutes on 8 cores (the whole-circuit sign-off's spec check alone 60 minutes), far above the 30 minutes aimed at, because every transient bench now simulates 255 NMOS fingers, 255 units and 1774 strap resistors of the extracted bank. The sign-off's own tables of the last run are left in build/signoff/NAME/spec/table.md.
+`signoff run signoff/aubris.toml` ends with SIGNOFF PASS in CI (28 of 28 rows, 3 of 3 planted faults). `signoff run signoff/sense_bank.toml` ends with SIGNOFF PASS (DRC, LVS, extraction, the extracted DNL row and the planted layout fault) in a run of the working tree after its bench was changed to bring the other blocks' schematics itself, because the analog configuration lists the drawn bank alone. The extracted DNL row above is from that run. The drawn bank is DRC-clean in the kit's KLayout deck and in Magic's full rules, and LVS matches. The block benches and `top` were also run once at the crossings of the corners (slow and cold at high supply, fast and hot at low supply, and the passives against the transistors), outside CI, with the drawn bank extracted. Every run passed, and the figures are in [doc/crossings.rst](doc/crossings.rst). One CI run took about 73 minutes on 8 cores (the whole-circuit sign-off's spec check alone 60 minutes), far above the 30 minutes aimed at, because every transient bench now simulates 255 NMOS fingers, 255 units and 1774 strap resistors of the extracted bank. The sign-off's own tables of the last run are left in build/signoff/NAME/spec/table.md.
 
 ## Pins
 
@@ -97,7 +97,7 @@ Run the tests:
 
     make test
 
-Both commands install the Python packages they need (numpy, pytest, gdstk) and build the calibration logic first. `make run` also draws the sense bank (`make layout`) and extracts it with its strap network (`make pex`). `make bench BENCH=dnl CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs every check of both configurations: signoff/aubris.toml (kind models, the whole circuit) and signoff/sense_bank.toml (kind analog, the drawn bank's DRC, LVS and extracted DNL). The documentation is in [doc/](doc/index.rst).
+Both commands install the Python packages they need (numpy, pytest, gdstk) and build the calibration logic first. `make run` also draws the sense bank (`make layout`) and extracts it with its strap network (`make pex`). `make bench BENCH=dnl CORNER=ss_cold` runs one bench at one corner, `make crossings` runs the crossings of the corners (about 87 CPU-minutes, two simulations at a time), and `make signoff` runs every check of both configurations: signoff/aubris.toml (kind models, the whole circuit) and signoff/sense_bank.toml (kind analog, the drawn bank's DRC, LVS and extracted DNL). The documentation is in [doc/](doc/index.rst).
 
 ## Layout of the repository
 
@@ -111,4 +111,5 @@ Both commands install the Python packages they need (numpy, pytest, gdstk) and b
 | tests/ | pytest tests, the Icarus testbench, planted faults |
 | flow/ | the OpenROAD flow of the calibration logic |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
+| crossings/ | the configuration of the corner crossings, which `make crossings` runs outside CI |
 | doc/ | user guide, design review and design failures |
