@@ -8,7 +8,8 @@ amplifier offset each time it powers up.
 
 The other documents in this folder are the datasheet (``datasheet.rst``), the
 disable input, calibration on request and dropout protection
-(``output_control.rst``), the table of the design reviews' findings
+(``output_control.rst``), the runs at the crossings of the corners
+(``crossings.rst``), the table of the design reviews' findings
 (``design_review.rst``) and the design failures met so far
 (``failures.rst``).
 
@@ -114,7 +115,9 @@ bench at one corner with::
 
     make bench BENCH=loop CORNER=ss_cold
 
-The benches that judge the specification are listed below. The figures are in
+``make crossings`` runs the block benches and ``top`` at the crossings of the
+corners, outside the sign-off. The benches that judge the specification are
+listed below. The figures are in
 the README and in ``signoff/pending``.
 
 .. list-table::
