@@ -2,7 +2,7 @@
 
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSING_CORNERS := sf_cold fs_hot ff_hot_low ss_cold_high ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := ota trim latch level calsw por loop comp
+CROSSING_BENCHES := ota trim latch level calsw por loop comp dropout
 SPREAD_CORNERS := tt tt_rc_low tt_rc_high
 CROSSINGS_DIR := build/crossings
 
