@@ -11,11 +11,12 @@ all: rtl gmid layout pex
 
 # Install the Python packages that the measurements and tests import
 setup:
-	python3 -m pip install -q --disable-pip-version-check numpy pytest gdstk
+	python3 -m pip install -q --disable-pip-version-check numpy pytest gdstk matplotlib
 
 include mk/logic.mk
 include mk/layout.mk
 include mk/pex.mk
+include mk/plots.mk
 
 # Build the gm/ID tables from ngspice sweeps
 gmid: setup build/gmid/nfet_g5v0d10v5_tt.csv

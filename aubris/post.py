@@ -21,13 +21,19 @@ def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def dnl(where):
+def code_currents(where):
+    """The sink current at each of the 256 codes, in code order."""
     table = measure.read_table(where / "dnl.txt", ["codes", "sink"])
     codes, currents = table["codes"][0], measure.single(table, "sink")
     whole = np.abs(codes - np.round(codes)) < 1e-6
     currents = currents[whole][np.argsort(codes[whole])]
     if len(currents) != 256:
-        raise measure.MeasureError(f"dnl.txt holds {len(currents)} codes, not 256")
+        raise measure.MeasureError(f"{where / 'dnl.txt'} holds {len(currents)} codes, not 256")
+    return currents
+
+
+def dnl(where):
+    currents = code_currents(where)
     steps = measure.dnl(currents)
     value, index = measure.worst(steps)
     show("max_lsb", abs(value))
@@ -186,17 +192,23 @@ def group(device):
     return block.lstrip("x")
 
 
-def noise(where):
+def noise_density(where):
+    """Frequency, the output density with every bad channel term estimated, each generator's share, and the count estimated."""
     columns = measure.read_table(where / "noise.txt", None, finite=False)
     if "frequency" not in columns:
-        raise measure.MeasureError("noise.txt has no frequency column")
+        raise measure.MeasureError(f"{where / 'noise.txt'} has no frequency column")
     frequency = columns["frequency"][0]
     terms = measure.noise_terms(columns)
     replacements = switch_replacements(where)
     unknown = measure.unknown_channels(terms, replacements)
     replacements |= drain_replacements(where, unknown)
     total, contributions = measure.corrected_noise(terms, replacements)
-    show("estimated_channels", len(unknown))
+    return frequency, total, contributions, len(unknown)
+
+
+def noise(where):
+    frequency, total, contributions, estimated = noise_density(where)
+    show("estimated_channels", estimated)
     show("irms_ua", 1e6 * measure.rms(frequency, total, 1e3, 1e7))
     groups = {}
     for (device, _), density in contributions.items():

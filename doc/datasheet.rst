@@ -1,16 +1,76 @@
 Aubris datasheet
 ================
 
-Aubris is an 8-bit current sink for a laser's bias on SKY130, with 50 uA steps
-to 12.75 mA and an offset trim found at every power-up. Every figure below
-names the bench and corner that made it, and comes from the full sign-off run
-of CI unless it says otherwise. In those runs the sense bank is the drawn
-layout, extracted with its strap and contact network, and every other block is
-its schematic. The corners are tt (27 C, AVDD 3.3 V, DVDD 1.8 V), ss_cold
-(-40 C, 2.97 V, 1.71 V) and ff_hot (85 C, 3.63 V, 1.89 V).
+Aubris is an 8-bit current sink on SKY130 for the bias of a laser in an
+optical-link transmitter. It sinks ``code`` x 50 uA into the pin ``iout``, up to
+12.75 mA at code 255, anywhere from 0.7 to 5.0 V on the pin. Eight
+binary-weighted sense branches share one folded-cascode transconductor, which
+regulates the current-weighted mean of the branches' source taps against a
+150 mV reference, so the current is ``code`` x Vref / R_unit whatever each
+branch's gate-source voltage. At every power-up the block trims the
+transconductor's offset with a 5-bit DAC, found by a successive-approximation
+search through a StrongARM latch, and a power-on reset keeps the output off
+until AVDD, DVDD, ``vref_por`` and ``ibias`` are all valid.
 
-Operating conditions
---------------------
+The sense bank (255 res_high_po units and the eight branch NMOS) is the one
+drawn block. It is clean in DRC and LVS, and every bench of the whole circuit
+simulates it as extracted, with the strap and contact resistance computed from
+the drawn geometry. Every other block is simulated as its schematic with
+estimated wire loads. The user guide describes how the circuit works.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - ``iout``
+     - sink
+     - pin, 0.7 to 5.0 V
+     - laser bias current, ``code`` x 50 uA
+   * - ``avdd``
+     - supply
+     - AVDD
+     - analog supply
+   * - ``dvdd``
+     - supply
+     - DVDD
+     - logic supply
+   * - ``vss``
+     - ground
+     -
+     - one ground for both domains
+   * - ``vref``
+     - input
+     - AVDD
+     - 150 mV reference of the current loop
+   * - ``vref_por``
+     - input
+     - AVDD
+     - 1.2 V reference of the power-on reset, the zero phase and the trim
+   * - ``ibias``
+     - input
+     - AVDD
+     - 10 uA bias current into the pin
+   * - ``clk``
+     - input
+     - DVDD
+     - clock of the calibration logic
+   * - ``code[7:0]``
+     - input
+     - DVDD
+     - output current code, asynchronous to ``clk``
+   * - ``ready``
+     - output
+     - DVDD
+     - high once the calibration is done and the code is applied
+
+Key parameters
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -35,39 +95,75 @@ Operating conditions
      - 27
      - 85
      - C
-   * - vref
+   * - ``vref``
      -
      - 150
      -
      - mV
-   * - vref_por
+   * - ``vref_por``
      -
      - 1.2
      -
      - V
-   * - ibias, into the pin
+   * - ``ibias``, into the pin
      -
      - 10
      -
      - uA
-   * - clk
+   * - ``clk``
      -
      - 2
      -
      - MHz
-   * - iout voltage
+   * - ``iout`` voltage
      - 0.7
      -
      - 5.0
      - V
+   * - Output current step
+     -
+     - 50
+     -
+     - uA
+   * - Full scale (code 255)
+     -
+     - 12.75
+     -
+     - mA
+   * - AVDD quiescent current, tt
+     -
+     - 110
+     -
+     - uA
+   * - Drawn sense bank
+     -
+     - 161.8 x 236.1
+     -
+     - um
+
+Using the block
+---------------
+
+Connect ``iout`` to the laser's cathode. Drive ``vref`` and ``vref_por`` from
+low-impedance references (the benches use 50 Ohm and 500 Ohm) and feed 10 uA
+into ``ibias``. Keep ``clk`` running at 2 MHz. After power-up, wait for
+``ready`` before you rely on the current. From then on you can change
+``code[7:0]`` at any time. Each bit passes two synchronising flops, and the
+branches follow only when two successive samples of the whole bus agree, so a
+new code is applied on the fifth clock edge after it is stable and a bus
+caught in the middle of a change is never applied.
+
+The corners used throughout are tt (27 C, AVDD 3.3 V, DVDD 1.8 V), ss_cold
+(-40 C, 2.97 V, 1.71 V, high resistance and capacitance) and ff_hot (85 C,
+3.63 V, 1.89 V, low resistance and capacitance).
 
 Calibration timing
 ------------------
 
-The sequence below counts clock periods of ``clk`` from the release of the
-logic's reset, which follows ``power_good`` through a two-flop synchroniser.
-Each of the five trim bits takes five clocks: the trial code with the zero
-phase (2 clocks), integration (2 clocks) and the latch strobe (1 clock).
+The sequence counts periods of ``clk`` from the release of the logic's reset,
+which follows ``power_good`` through a two-flop synchroniser. Each of the five
+trim bits takes five clocks: the trial code with the zero phase (2 clocks),
+integration (2 clocks) and the latch strobe (1 clock).
 
 .. list-table::
    :header-rows: 1
@@ -91,59 +187,37 @@ phase (2 clocks), integration (2 clocks) and the latch strobe (1 clock).
      - 5
      - 2.5 us
 
-On a 10 us AVDD ramp from 0 to the supply, with DVDD present, the code-128
-current is within 1 % of its final value 18.19 us (tt), 18.18 us (ss_cold) and
-18.20 us (ff_hot) after the AVDD source crosses 2.97 V (bench ``top``). The
-limit is 30 us.
+On the 10 us AVDD ramp of bench ``top``, with DVDD present, the code-128
+current settles within 1 % of its final value about 18.2 us after the AVDD
+source crosses 2.97 V at every corner (the Results section gives each
+figure). Figure 1 shows the tt run.
 
-Power-on reset
---------------
+Power-on reset and supply order
+-------------------------------
 
-``power_good`` rises at 2.721 V (tt), 2.717 V (ss_cold) and 2.723 V (ff_hot)
-with a hysteresis of 120, 121 and 115 mV (bench ``por``). It stays low while
-DVDD is below about 1.3 V, while ``vref_por`` is below about 1.0 V and while
-``ibias`` carries less than 31 to 50 % of its 10 uA (a DC sweep of por alone,
-schematic), and it falls again when any of them drops.
+``power_good`` rises near 2.72 V and falls about 120 mV lower (bench ``por``,
+figures under Results). It also stays low while DVDD is below about 1.3 V,
+while ``vref_por`` is below about 1.0 V and while ``ibias`` carries less than
+31 to 50 % of its 10 uA (a DC sweep of por alone, schematic), and it falls
+again when any of them drops. While it is low, every level shifter into the
+AVDD domain is forced low, so every branch gate is clamped whatever the logic
+does, and the logic is held in reset.
 
-Supply and reference order
---------------------------
-
-AVDD, DVDD, ``vref_por`` and ``ibias`` may come up in any order. Until all are
-valid every branch gate is clamped. The table gives the largest ``iout`` from
-the start of the AVDD ramp to the release of ``power_good`` at code 255, with
-``vref``, ``vref_por`` and ``ibias`` on from the start and with them ramped with
-AVDD (bench ``ramp``), and the code-128 error after ``vref_por`` or ``ibias``
-arrives 20 us after AVDD (bench ``late_ref``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Largest iout before power_good, either order (uA)
-     - 5
-     - 1.63
-     - 0.55
-     - 0.96
-   * - Code-128 error, vref_por or ibias late (%)
-     - within 1
-     - 0.050
-     - 0.052
-     - 0.037
-   * - ready after the late input arrives, vref_por / ibias (us)
-     -
-     - 19.6 / 19.1
-     - 19.6 / 19.1
-     - 19.6 / 19.1
+You can bring up AVDD, DVDD, ``vref_por`` and ``ibias`` in any order. The
+project's own rows under Results bound the pin current before ``power_good``
+with the references on from the start or ramped with AVDD (bench ``ramp``) and
+while DVDD is still absent (bench ``order``), and the code-128 current after
+DVDD comes up last (``order``) or after ``vref_por`` or ``ibias`` arrives 20 us
+after AVDD (bench ``late_ref``). In the ``late_ref`` runs ``ready`` rises
+19.6 us after a late ``vref_por`` and 19.1 us after a late ``ibias`` at every
+corner.
 
 A DVDD dropout takes ``power_good`` low, so every gate is clamped and ``iout``
 falls to zero for the dropout. When DVDD returns, the logic recalibrates and
 the code-128 current is back within 1 % 17.9 us (tt) after DVDD crosses
 1.71 V (bench ``order``). Note that ``vref`` is not watched. A ``vref`` that
-arrives after the calibration was not simulated.
+arrives after the calibration leaves the trim found with the transconductor's
+inputs at 0 V, and that case was not simulated.
 
 Code steps
 ----------
@@ -152,8 +226,8 @@ Each step up settles without overshoot, below 3e-5 LSB (bench ``top``). A step
 down peaks for a fraction of a nanosecond. The enable edges couple through the
 gate switches into ``vgate`` and the branch gates, the branches draw the drain
 node's charge, and the laser, behind its 1 nH bond wire in the bench, refills
-it. At tt on the schematic the pin dipped by 27 mV and 0.095 pC flowed above
-full scale in about 0.2 ns.
+it. At tt on the schematic bank the pin dipped by 27 mV and 0.095 pC flowed
+above full scale in about 0.2 ns.
 
 .. list-table::
    :header-rows: 1
@@ -175,79 +249,374 @@ full scale in about 0.2 ns.
      - 1.0
      - 3.2
 
+A step up from a low code first drives the pin the other way. In the tt run of
+``top`` (Figure 1, read from its waveform) the current reversed by up to
+0.39 mA for about 0.4 ns at the 0 to 255 step (0.06 pC), by 0.21 and 0.09 mA at
+the two 0 to 128 steps and by 0.27 mA at the 1 to 128 step, and then stayed a
+few microamperes below zero for 0.24 to 0.39 us until the gate line rose. No
+row measures this reverse current.
+
 During calibration every gate is clamped, but the first zero phase, where
 ``vgate`` steps to ``vref_por``, couples into the pin for about 0.6 ns with a
 peak of 7.8 uA (bench ``ramp`` at code 255, tt, read from its waveform). No row
-measures that window.
+measures that window either.
 
 At code 0 and 5.0 V on the pin, ``iout`` is 2.0 nA at tt and 31 nA at ff_hot,
 and the branch p-well junctions carry 146 pA from AVDD at ff_hot, of which
 ngspice's gmin accounts for about 26 pA (bench ``comp``).
 
-Performance
------------
+Results
+-------
 
-.. list-table::
+The figures below come from the full ``signoff run`` of CI in a clean clone,
+with fixed seeds, unless the Run column says otherwise. They will be replaced
+by those of the final CI run. The View column says what was simulated:
+
+- extracted: the whole circuit or its core, with the sense bank as the drawn
+  layout extracted with its strap and contact network and every other block as
+  its schematic (the sign-off prints these rows as schematic, because its
+  configuration is of kind models);
+- schematic: the block's schematic alone;
+- model: the Python model over 2000 seeded samples, with parameters from block
+  simulations at the same corner and the bank extracted;
+- logic: the Icarus bench or the routed flow of the calibration logic.
+
+Mismatch rows give the worst of their samples.
+
+.. list-table:: The specification's rows
    :header-rows: 1
 
-   * - Parameter
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+     - Bench
+     - Run
+   * - Residual offset after trim, 12 samples (mV)
+     - at most 0.6
+     - 0.161
+     - 0.134
+     - 0.165
+     - extracted
+     - ``cal``
+     - CI
+   * - Residual offset, stretch (mV)
+     - at most 0.3
+     - 0.203
+     - 0.203
+     - 0.217
+     - model
+     - ``model``
+     - CI
+   * - Worst DNL over all codes at 1.5 V, 8 samples (LSB)
+     - at most 0.8
+     - 0.200
+     - 0.212
+     - 0.204
+     - extracted
+     - ``dnl``
+     - CI
+   * - Worst DNL, the drawn bank's own configuration, 8 samples (LSB)
+     - at most 0.8
+     - 0.200
+     -
+     -
+     - extracted
+     - ``dnl``
+     - working tree
+   * - Worst INL, stretch (LSB)
+     - at most 1
+     - 0.211
+     - 0.210
+     - 0.212
+     - model
+     - ``model``
+     - CI
+   * - Deviation from the 2.5 V current, 0.7 to 5.0 V, code 255 (%)
+     - at most 1
+     - 0.0024
+     - 0.0024
+     - 0.0027
+     - extracted
+     - ``comp``
+     - CI
+   * - Output noise, code 255, 1 kHz to 10 MHz, estimate from .noise (uA rms)
+     - at most 15
+     - 2.46
+     - 2.09
+     - 2.89
+     - extracted
+     - ``noise``
+     - CI
+   * - Power-up to calibrated code-128 current (us)
+     - at most 30
+     - 18.19
+     - 18.18
+     - 18.20
+     - extracted
+     - ``top``
+     - CI
+   * - Rising reset threshold (V)
+     - 2.55 to 2.85
+     - 2.721
+     - 2.717
+     - 2.723
+     - schematic
+     - ``por``
+     - CI
+   * - Reset hysteresis (mV)
+     - at least 50
+     - 120.0
+     - 120.6
+     - 114.8
+     - schematic
+     - ``por``
+     - CI
+   * - AVDD quiescent current (uA)
+     - at most 300 at tt
+     - 110.3
+     - 105.2
+     - 115.4
+     - extracted
+     - ``top``
+     - CI
+   * - Full-scale current (mA)
+     - 12.6225 to 12.8775 at tt
+     - 12.780
+     - 11.630
+     - 14.401
+     - extracted
+     - ``top``
+     - CI
+   * - Full-scale error against 255 x Vref / R_unit (%)
+     - within 1
+     - 0.081
+     - 0.087
+     - 0.071
+     - extracted
+     - ``top``
+     - CI
+   * - Phase margin, worst of codes 1 and 255 (deg)
+     - at least 45
+     - 77.4
+     - 78.2
+     - 76.7
+     - extracted
+     - ``loop``
+     - CI
+   * - Model full scale against transistors at trim code 16 (%)
+     - within 0.5
+     - 0.026
+     - 0.017
+     - 0.039
+     - model
+     - ``model``
+     - CI
+   * - Logic bench failures
+     - 0
+     - 0
+     -
+     -
+     - logic
+     - ``sar_rtl``
+     - CI
+   * - Routing violations
+     - 0
+     - 0
+     -
+     -
+     - logic
+     - ``sar_flow``
+     - CI
+   * - Worst setup slack, slow and fast with a 5 % derate (ns)
+     - at least 0
+     - 397
+     -
+     -
+     - logic
+     - ``sar_flow``
+     - CI
+   * - Worst hold slack, slow and fast with a 5 % derate (ns)
+     - at least 0
+     - 0.134
+     -
+     -
+     - logic
+     - ``sar_flow``
+     - CI
+
+The full-scale current and the quiescent current are held at tt only. The
+full-scale current follows the sheet resistance of res_high_po, so its error
+against the corner's own unit resistor is the row held at every corner. The
+worst DNL of the drawn bank's own configuration (``signoff run
+signoff/sense_bank.toml``) comes from a run of the working tree after its bench
+was changed to bring the other blocks' schematics itself. The logic rows have
+no process corner, and the flow times its own slow and fast corners.
+
+The project adds rows of its own for the cases that its design reviews raised.
+All are extracted views from the CI run.
+
+.. list-table:: The project's own rows
+   :header-rows: 1
+
+   * - Row
      - Limit
      - tt
      - ss_cold
      - ff_hot
      - Bench
-   * - Full-scale current
-     - 12.6225 to 12.8775 mA at tt
-     - 12.780
-     - 11.630
-     - 14.401
-     - ``top``
-   * - Full-scale error against 255 x Vref / R_unit
-     - within 1 %
-     - 0.081
-     - 0.087
-     - 0.071
-     - ``top``
-   * - AVDD quiescent current
-     - 300 uA at tt
-     - 110.3
-     - 105.2
-     - 115.4
-     - ``top``
-   * - Deviation from the 2.5 V current, 0.7 to 5.0 V, code 255
-     - 1 %
-     - 0.0024
-     - 0.0024
+   * - 128 to 129 step change with a 3 mV shift on the LSB NMOS (LSB)
+     - within 0.1
+     - 0.0032
+     - 0.0043
      - 0.0027
-     - ``comp``
-   * - Worst DNL over all codes, 8 mismatch samples (LSB)
-     - 0.8
-     - 0.200
-     - 0.212
-     - 0.204
-     - ``dnl``
-   * - Residual offset after trim, 12 mismatch samples (mV)
-     - 0.6
-     - 0.161
-     - 0.134
-     - 0.165
-     - ``cal``
-   * - Phase margin, codes 1 and 255
-     - at least 45 deg
-     - 77.4
-     - 78.2
-     - 76.7
-     - ``loop``
-   * - Output noise, code 255, 1 kHz to 10 MHz (uA rms, estimate)
-     - 15
-     - 2.46
-     - 2.09
-     - 2.89
-     - ``noise``
+     - ``r1``
+   * - Switch noise estimate against 4kT/R, through the series wire (%)
+     - within 2
+     - -0.28
+     - -0.49
+     - 0.06
+     - ``noise_ka``
+   * - The same, through the switch's own drain resistance (%)
+     - within 2
+     - -0.27
+     - -0.25
+     - -0.29
+     - ``noise_ka``
+   * - iout while DVDD is absent after AVDD (uA)
+     - at most 5
+     - 0.020
+     - 0.024
+     - 0.047
+     - ``order``
+   * - Code-128 current after DVDD comes up last (%)
+     - within 1
+     - 0.050
+     - 0.052
+     - 0.037
+     - ``order``
+   * - Recalibration after a DVDD dropout
+     - 1
+     - 1
+     - 1
+     - 1
+     - ``order``
+   * - Code-128 current after a power-up at code 0 (%)
+     - within 1
+     - 0.050
+     - 0.052
+     - 0.036
+     - ``code0``
+   * - Overshoot of the 0 to 128 step after a power-up at code 0 (LSB)
+     - at most 1
+     - 4e-7
+     - 7e-7
+     - 2e-6
+     - ``code0``
+   * - Residual at 85 C with the code found at -40 C, 4 samples (mV)
+     - at most 0.6
+     - 0.137
+     - 0.141
+     - 0.182
+     - ``drift``
+   * - Latch threshold in calibration, referred to the input (uV)
+     - within 50
+     - 4.7
+     - 15.1
+     - -16.5
+     - ``latch_cal``
+   * - Largest iout before power_good, either order (uA)
+     - at most 5
+     - 1.63
+     - 0.55
+     - 0.96
+     - ``ramp``
+   * - Code-128 current with ``vref_por`` or ``ibias`` 20 us late (%)
+     - within 1
+     - 0.050
+     - 0.052
+     - 0.037
+     - ``late_ref``
 
-The full-scale current follows the sheet resistance of res_high_po, which
-moves by about 15 % at the resistor corners, so its absolute value is held at
-tt only. The error against the corner's own unit resistor is held everywhere.
+Full scale at the resistor corners
+----------------------------------
+
+The locked corners move the resistors together with the transistors. The
+table below holds the full-scale current at tt transistors with the
+res_high_po corner alone moved. The typical row is the tt run of ``top``
+above. The low and high rows have not been run yet.
+
+.. list-table:: Full-scale spread with the resistor corner
+   :header-rows: 1
+
+   * - Case
+     - Full-scale current (mA)
+     - Error against 255 x Vref / R_unit (%)
+     - View
+     - Bench
+   * - tt res low
+     - not run
+     - not run
+     - extracted
+     - ``top``
+   * - tt res typ
+     - 12.780
+     - 0.081
+     - extracted
+     - ``top``
+   * - tt res high
+     - not run
+     - not run
+     - extracted
+     - ``top``
+
+Curves
+------
+
+The curves are drawn by ``make plots`` from ``signoff sim`` runs of the working
+tree (one run per bench and corner, in ``build/sim``), not from the CI run.
+Their figures agree with the CI run's where both exist.
+
+.. figure:: power_up.png
+   :alt: AVDD, power_good, ready, trim code and iout against time
+
+   Figure 1. Power-up and code steps, bench ``top`` at tt, extracted, with the
+   logic in d_cosim. The AVDD source ramps from 0.5 us, ``power_good`` rises
+   at 8.8 us (AVDD 2.74 V), the search steps the trim code from 16 through 8,
+   12 and 14 to 15, and ``ready`` rises at 26.6 us. The numbers over the
+   bottom trace are the codes on the bus. The current follows each change on
+   the fifth clock edge, about 2.1 us later.
+
+.. figure:: dnl_inl.png
+   :alt: DNL and INL against code
+
+   Figure 2. DNL and INL against code, end-point definition, bench ``dnl`` at
+   tt with 1.5 V on the pin and the trim code fixed at 16, extracted. The thin
+   lines are the 8 mismatch samples of the specification's row and the black
+   line is a run without mismatch.
+
+.. figure:: compliance.png
+   :alt: iout against the pin voltage at code 255 at three corners
+
+   Figure 3. ``iout`` against the pin voltage at code 255, bench ``comp`` at
+   tt, ss_cold and ff_hot, extracted, with the trim code fixed at 16. The
+   shaded band is the specified range of 0.7 to 5.0 V. The lower panel gives
+   the change from the current at 2.5 V.
+
+.. figure:: noise.png
+   :alt: Output noise density at code 255
+
+   Figure 4. Output current noise density at code 255, bench ``noise`` at tt
+   (.noise with 1.5 V on the pin), extracted, with the four largest groups of
+   generators. Each switch channel term that the PDK gives as negative or not
+   a number is replaced by the estimate that the noise row uses.
+
+.. figure:: sense_bank_layout.png
+   :alt: Layout of the sense bank
+
+   Figure 5. The drawn sense bank (``make layout-png``).
 
 Drawn sense bank
 ----------------
@@ -307,17 +676,23 @@ current at its own code.
      - -0.0004
 
 With the extracted bank and no mismatch, the worst DNL at tt is 0.103 LSB, at
-the 191 to 192 step (a one-sample ``dnl`` run outside the sign-off). The
-worst DNL of the analog configuration, with the bank extracted and 8 mismatch
-samples at tt, is 0.200 LSB (``dnl_extracted`` in ``signoff run signoff/sense_bank.toml``, limit 0.8 LSB).
+the 191 to 192 step (Figure 2).
 
 What is not verified
 --------------------
 
-- The crossings of the corners (slow and cold at high supply, fast and hot at
-  low supply, passives against transistors) have not been run on the drawn
-  bank.
+- The corner crossings (slow and cold at high supply, fast and hot at low
+  supply, the passives' corner against the transistors') have not been run on
+  the drawn bank.
+- The full-scale current with the resistor corner alone moved (tt res low and
+  high) has not been run.
 - Only the sense bank is drawn. Every other block is simulated as its
-  schematic with estimated wire loads.
-- A ``vref`` that arrives after the calibration.
-- The noise figures are estimates from ``.noise``.
+  schematic with estimated wire loads, and the whole circuit has no layout.
+- A ``vref`` that arrives after the calibration was not simulated.
+- The noise figures are estimates from ``.noise``. ngspice has no periodic
+  noise analysis, and its devices are silent in transient.
+- No row measures the reverse current at a step up or the pin current during
+  the first zero phase. Both are read from single tt waveforms.
+- The curves of Figures 2 to 4 are at the corners named in their captions
+  only. The DNL and noise curves at ss_cold and ff_hot were not drawn.
+- The model's spread of DNL and INL and its noise spectrum are not drawn.

@@ -108,6 +108,10 @@ bench at one corner with::
 
     make bench BENCH=loop CORNER=ss_cold
 
+``make plots`` runs ``top``, ``dnl`` (with and without mismatch), ``comp`` and
+``noise`` where their runs in ``build/sim`` are missing or older than their
+decks, and draws the datasheet's curves from them.
+
 The benches that judge the specification are listed below. The figures are in
 the README and in ``signoff/pending``.
 

@@ -1,0 +1,29 @@
+# Datasheet curves
+
+SIM := build/sim
+PLOT_RUNS := $(SIM)/top_tt/spec/values.csv $(SIM)/dnl_tt_mc/spec/values.csv $(SIM)/dnl_tt/spec/values.csv \
+	$(SIM)/comp_tt/spec/values.csv $(SIM)/comp_ss_cold/spec/values.csv $(SIM)/comp_ff_hot/spec/values.csv \
+	$(SIM)/noise_tt/spec/values.csv
+SIM_INPUTS := build/sar.vvp build/pex/sense_bank.spice spice/*.spice
+
+.PHONY: plots
+
+# Draw the curves from the runs below, running those that are missing or older than their deck
+plots: setup $(PLOT_RUNS)
+	python3 -m aubris.plots --out doc
+
+$(SIM)/top_tt/spec/values.csv: benches/top.sp $(SIM_INPUTS)
+	$(SIGNOFF) sim $(CONFIG) top --corner tt -j 1 --out $(SIM)/top_tt
+
+# Mismatch samples as many as the specification's DNL row takes
+$(SIM)/dnl_tt_mc/spec/values.csv: benches/dnl.sp benches/core_bench.inc $(SIM_INPUTS)
+	$(SIGNOFF) sim $(CONFIG) dnl --corner tt --samples 8 -j 1 --out $(SIM)/dnl_tt_mc
+
+$(SIM)/dnl_tt/spec/values.csv: benches/dnl.sp benches/core_bench.inc $(SIM_INPUTS)
+	$(SIGNOFF) sim $(CONFIG) dnl --corner tt --samples 0 -j 1 --out $(SIM)/dnl_tt
+
+$(SIM)/comp_%/spec/values.csv: benches/comp.sp benches/core_bench.inc $(SIM_INPUTS)
+	$(SIGNOFF) sim $(CONFIG) comp --corner $* -j 1 --out $(SIM)/comp_$*
+
+$(SIM)/noise_tt/spec/values.csv: benches/noise.sp benches/core_bench.inc $(SIM_INPUTS)
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt -j 1 --out $(SIM)/noise_tt
