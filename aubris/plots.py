@@ -1,6 +1,7 @@
 """Datasheet curves from bench runs"""
 
 import argparse
+import io
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image
 
 from . import measure, post
 
@@ -49,8 +51,12 @@ def save(figure, path):
     """Write a PNG and refuse one that is too large for the documents."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=DPI)
+    # Reduce to a palette of 64 colours, which keeps line plots small without visible loss
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
     size = path.stat().st_size
     if size >= LIMIT_BYTES:
         path.unlink()
@@ -120,14 +126,17 @@ def linearity(currents):
     return measure.dnl(currents), measure.inl(currents)
 
 
+SAMPLE_COLOUR = "#8db6dc"
+
+
 def plot_linearity(samples, nominal, path):
     codes = np.arange(256)
     figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     for index, currents in enumerate(samples):
         steps, integral = linearity(currents)
         label = f"{len(samples)} mismatch samples" if index == 0 else None
-        axes[0].plot(codes[1:], steps, color="C0", alpha=0.45, linewidth=0.8, label=label)
-        axes[1].plot(codes, integral, color="C0", alpha=0.45, linewidth=0.8, label=label)
+        axes[0].plot(codes[1:], steps, color=SAMPLE_COLOUR, linewidth=0.7, label=label)
+        axes[1].plot(codes, integral, color=SAMPLE_COLOUR, linewidth=0.7, label=label)
     steps, integral = linearity(nominal)
     axes[0].plot(codes[1:], steps, color="black", linewidth=1.0, label="no mismatch")
     axes[1].plot(codes, integral, color="black", linewidth=1.0, label="no mismatch")
@@ -167,7 +176,7 @@ def plot_compliance(curves, path):
     axes[0].set_ylabel("iout (mA)")
     axes[1].set_ylabel("change from 2.5 V (ppm)")
     axes[1].set_xlabel("iout voltage (V)")
-    axes[0].legend(loc="center right", fontsize=8)
+    axes[0].legend(loc="lower center", bbox_to_anchor=(0.5, 0.55), ncol=3, fontsize=8)
     figure.align_ylabels(axes)
     figure.tight_layout()
     return save(figure, path)

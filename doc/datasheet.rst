@@ -582,36 +582,38 @@ Their figures agree with the CI run's where both exist.
 .. figure:: power_up.png
    :alt: AVDD, power_good, ready, trim code and iout against time
 
-   Figure 1. Power-up and code steps, bench ``top`` at tt, extracted, with the
-   logic in d_cosim. The AVDD source ramps from 0.5 us, ``power_good`` rises
-   at 8.8 us (AVDD 2.74 V), the search steps the trim code from 16 through 8,
-   12 and 14 to 15, and ``ready`` rises at 26.6 us. The numbers over the
-   bottom trace are the codes on the bus. The current follows each change on
-   the fifth clock edge, about 2.1 us later.
+   Figure 1. Power-up and code steps, bench ``top`` at tt, with the bank
+   extracted, the other blocks schematic and the logic in d_cosim. The AVDD
+   source ramps from 0.5 us, ``power_good`` rises at 8.8 us (AVDD 2.74 V), the
+   search steps the trim code from 16 through 8, 12 and 14 to 15, and ``ready``
+   rises at 26.6 us. The numbers over the bottom trace are the codes on the
+   bus. The current follows each change on the fifth clock edge, about 2.1 us
+   later.
 
 .. figure:: dnl_inl.png
    :alt: DNL and INL against code
 
    Figure 2. DNL and INL against code, end-point definition, bench ``dnl`` at
-   tt with 1.5 V on the pin and the trim code fixed at 16, extracted. The thin
-   lines are the 8 mismatch samples of the specification's row and the black
-   line is a run without mismatch.
+   tt with 1.5 V on the pin and the trim code fixed at 16, the bank extracted
+   and the other blocks schematic. The thin lines are the 8 mismatch samples of
+   the specification's row and the black line is a run without mismatch.
 
 .. figure:: compliance.png
    :alt: iout against the pin voltage at code 255 at three corners
 
    Figure 3. ``iout`` against the pin voltage at code 255, bench ``comp`` at
-   tt, ss_cold and ff_hot, extracted, with the trim code fixed at 16. The
-   shaded band is the specified range of 0.7 to 5.0 V. The lower panel gives
-   the change from the current at 2.5 V.
+   tt, ss_cold and ff_hot, the bank extracted and the other blocks schematic,
+   with the trim code fixed at 16. The shaded band is the specified range of
+   0.7 to 5.0 V. The lower panel gives the change from the current at 2.5 V.
 
 .. figure:: noise.png
    :alt: Output noise density at code 255
 
    Figure 4. Output current noise density at code 255, bench ``noise`` at tt
-   (.noise with 1.5 V on the pin), extracted, with the four largest groups of
-   generators. Each switch channel term that the PDK gives as negative or not
-   a number is replaced by the estimate that the noise row uses.
+   (.noise with 1.5 V on the pin), the bank extracted and the other blocks
+   schematic, with the four largest groups of generators. Each switch channel
+   term that the PDK gives as negative or not a number is replaced by the
+   estimate that the noise row uses.
 
 .. figure:: sense_bank_layout.png
    :alt: Layout of the sense bank
