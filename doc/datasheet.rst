@@ -268,9 +268,9 @@ ngspice's gmin accounts for about 26 pA (bench ``comp``).
 Results
 -------
 
-The figures below come from the full ``signoff run`` of CI in a clean clone,
-with fixed seeds, unless the Run column says otherwise. They will be replaced
-by those of the final CI run. The View column says what was simulated:
+The figures below come from the last full ``signoff run`` of CI in a clean
+clone, with fixed seeds, unless the Run column says otherwise (Run CI). The
+View column says what was simulated:
 
 - extracted: the whole circuit or its core, with the sense bank as the drawn
   layout extracted with its strap and contact network and every other block as
@@ -597,6 +597,11 @@ Their figures agree with the CI run's where both exist.
    tt with 1.5 V on the pin and the trim code fixed at 16, the bank extracted
    and the other blocks schematic. The thin lines are the 8 mismatch samples of
    the specification's row and the black line is a run without mismatch.
+   Without mismatch the steps stand out every 16 codes in the upper half, up
+   where bit 4 turns on (0.098 LSB at 143 to 144) and down where it carries
+   into bit 5 or 6 (-0.103 LSB at 191 to 192), so the INL is a sawtooth of
+   period 32 with 0.072 LSB at its worst. The samples keep that pattern, and
+   their worst steps (0.092 to 0.200 LSB) fall on the same steps.
 
 .. figure:: compliance.png
    :alt: iout against the pin voltage at code 255 at three corners
@@ -604,7 +609,9 @@ Their figures agree with the CI run's where both exist.
    Figure 3. ``iout`` against the pin voltage at code 255, bench ``comp`` at
    tt, ss_cold and ff_hot, the bank extracted and the other blocks schematic,
    with the trim code fixed at 16. The shaded band is the specified range of
-   0.7 to 5.0 V. The lower panel gives the change from the current at 2.5 V.
+   0.7 to 5.0 V. The lower panel gives the change from the current at 2.5 V,
+   which stays between -9 and +27 ppm over the range at every corner and is
+   largest at 5.0 V.
 
 .. figure:: noise.png
    :alt: Output noise density at code 255
@@ -613,7 +620,9 @@ Their figures agree with the CI run's where both exist.
    (.noise with 1.5 V on the pin), the bank extracted and the other blocks
    schematic, with the four largest groups of generators. Each switch channel
    term that the PDK gives as negative or not a number is replaced by the
-   estimate that the noise row uses.
+   estimate that the noise row uses. The transconductor dominates, with
+   flicker noise below about 10 kHz, a floor near 1.9 nA/rtHz up to about
+   1 MHz, and a roll-off with the loop's bandwidth above.
 
 .. figure:: sense_bank_layout.png
    :alt: Layout of the sense bank
@@ -677,8 +686,8 @@ current at its own code.
      - 3840
      - -0.0004
 
-With the extracted bank and no mismatch, the worst DNL at tt is 0.103 LSB, at
-the 191 to 192 step (Figure 2).
+Figure 2 shows the DNL that this network leaves without mismatch. The
+schematic bank, with no strap resistance, gave 5.6e-5 LSB.
 
 What is not verified
 --------------------
