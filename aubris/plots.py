@@ -19,6 +19,7 @@ DPI = 100
 COMP_CORNERS = ("tt", "ss_cold", "ff_hot")
 CODE_BITS = [f"code{k}" for k in range(7, -1, -1)]
 TRIM_BITS = ["trim4", "trim3", "trim2", "trim1", "trim0"]
+SAMPLE_COLOUR = "#8db6dc"
 GROUP_NAMES = {"ota": "transconductor", "trim": "trim DAC", "bias": "bias mirror", "bank_mos": "bank NMOS",
                "bank_res": "bank resistors", "cal": "calibration switch", "bench": "bench", "wells": "p-well diodes"}
 
@@ -51,7 +52,7 @@ def save(figure, path):
     """Write a PNG and refuse one that is too large for the documents."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    # Reduce to a palette of 64 colours, which keeps line plots small without visible loss
+    # Reduce the picture to 64 colours, which keeps a line plot small with no visible loss
     buffer = io.BytesIO()
     figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
@@ -90,13 +91,13 @@ def plot_power_up(record, path):
     time = 1e6 * record["time"]
     figure, axes = plt.subplots(4, 1, sharex=True, figsize=(6.4, 6.4), gridspec_kw={"height_ratios": [1.2, 0.8, 0.8, 1.6]})
 
-    # Supplies and reset
+    # Draw the supply and the reset
     axes[0].plot(time, record["avdd"], label="AVDD source")
     axes[0].plot(time, record["good"], label="power_good")
     axes[0].set_ylabel("V")
     axes[0].legend(loc="lower right", fontsize=8)
 
-    # Logic
+    # Draw ready and the trim code
     axes[1].plot(time, record["ready"], color="C2")
     axes[1].set_ylabel("ready (V)")
     axes[2].step(time, record["trim"], where="post", color="C3")
@@ -104,7 +105,7 @@ def plot_power_up(record, path):
     axes[2].set_ylim(-1, 32)
     axes[2].set_yticks([0, 8, 16, 24, 31])
 
-    # Output, with the code of each step
+    # Draw iout and label each step with its code
     axes[3].plot(time, 1e3 * record["iout"], color="C0")
     axes[3].set_ylabel("iout (mA)")
     axes[3].set_ylim(-0.8, 15)
@@ -124,9 +125,6 @@ def plot_power_up(record, path):
 
 def linearity(currents):
     return measure.dnl(currents), measure.inl(currents)
-
-
-SAMPLE_COLOUR = "#8db6dc"
 
 
 def plot_linearity(samples, nominal, path):

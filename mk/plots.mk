@@ -8,14 +8,14 @@ SIM_INPUTS := build/sar.vvp build/pex/sense_bank.spice spice/*.spice
 
 .PHONY: plots
 
-# Draw the curves from the runs below, running those that are missing or older than their deck
+# Draw the curves, first running the benches whose runs are missing or older than their inputs
 plots: setup $(PLOT_RUNS)
 	python3 -m aubris.plots --out doc
 
 $(SIM)/top_tt/spec/values.csv: benches/top.sp $(SIM_INPUTS)
 	$(SIGNOFF) sim $(CONFIG) top --corner tt -j 1 --out $(SIM)/top_tt
 
-# Mismatch samples as many as the specification's DNL row takes
+# Take as many mismatch samples as the specification's DNL row
 $(SIM)/dnl_tt_mc/spec/values.csv: benches/dnl.sp benches/core_bench.inc $(SIM_INPUTS)
 	$(SIGNOFF) sim $(CONFIG) dnl --corner tt --samples 8 -j 1 --out $(SIM)/dnl_tt_mc
 
@@ -25,5 +25,5 @@ $(SIM)/dnl_tt/spec/values.csv: benches/dnl.sp benches/core_bench.inc $(SIM_INPUT
 $(SIM)/comp_%/spec/values.csv: benches/comp.sp benches/core_bench.inc $(SIM_INPUTS)
 	$(SIGNOFF) sim $(CONFIG) comp --corner $* -j 1 --out $(SIM)/comp_$*
 
-$(SIM)/noise_tt/spec/values.csv: benches/noise.sp benches/core_bench.inc $(SIM_INPUTS)
+$(SIM)/noise_tt/spec/values.csv: benches/noise.sp benches/noise_devices.txt benches/core_bench.inc $(SIM_INPUTS)
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt -j 1 --out $(SIM)/noise_tt
