@@ -249,12 +249,13 @@ above full scale in about 0.2 ns.
      - 1.0
      - 3.2
 
-A step up from a low code first drives the pin the other way. In the tt run of
-``top`` (Figure 1, read from its waveform) the current reversed by up to
-0.39 mA for about 0.4 ns at the 0 to 255 step (0.06 pC), by 0.21 and 0.09 mA at
-the two 0 to 128 steps and by 0.27 mA at the 1 to 128 step, and then stayed a
-few microamperes below zero for 0.24 to 0.39 us until the gate line rose. No
-row measures this reverse current.
+A step up first drives the pin the other way. In the tt run of ``top`` (Figure
+1, read from its waveform) the current reversed for about a nanosecond by up to
+0.39 mA at the 0 to 255 step (0.06 pC), 0.21 mA when code 128 was first applied
+with ``ready`` and 0.09 mA at the 0 to 128 step, and for about 5 ns by up to
+0.27 mA at the 1 to 128 step. After a step from code 0 the current then stayed
+up to 3 uA below zero for 0.24 to 0.39 us, until the gate line rose from
+ground. No row measures this reverse current.
 
 During calibration every gate is clamped, but the first zero phase, where
 ``vgate`` steps to ``vref_por``, couples into the pin for about 0.6 ns with a
@@ -556,21 +557,25 @@ above. The low and high rows have not been run yet.
      - Error against 255 x Vref / R_unit (%)
      - View
      - Bench
+     - Run
    * - tt res low
      - not run
      - not run
      - extracted
      - ``top``
+     -
    * - tt res typ
      - 12.780
      - 0.081
      - extracted
      - ``top``
+     - CI
    * - tt res high
      - not run
      - not run
      - extracted
      - ``top``
+     -
 
 Curves
 ------
@@ -700,6 +705,8 @@ What is not verified
 - Only the sense bank is drawn. Every other block is simulated as its
   schematic with estimated wire loads, and the whole circuit has no layout.
 - A ``vref`` that arrives after the calibration was not simulated.
+- The DNL row of the drawn bank's own configuration was run from the working
+  tree, not in CI.
 - The noise figures are estimates from ``.noise``. ngspice has no periodic
   noise analysis, and its devices are silent in transient.
 - No row measures the reverse current at a step up or the pin current during
