@@ -183,7 +183,7 @@ def plot_compliance(curves, path):
 # Output noise
 
 def read_noise(where):
-    frequency, total, contributions, _ = post.noise_density(where)
+    frequency, total, contributions, _ = post.noise_spectrum(where)
     groups = {}
     for (device, _), density in contributions.items():
         groups.setdefault(post.group(device), []).append(density)

@@ -192,11 +192,11 @@ def group(device):
     return block.lstrip("x")
 
 
-def noise_density(where):
-    """Frequency, the output density with every bad channel term estimated, each generator's share, and the count estimated."""
+def noise_spectrum(where):
+    """Frequency, corrected output density and each generator's part, from the files of the noise deck."""
     columns = measure.read_table(where / "noise.txt", None, finite=False)
     if "frequency" not in columns:
-        raise measure.MeasureError(f"{where / 'noise.txt'} has no frequency column")
+        raise measure.MeasureError("noise.txt has no frequency column")
     frequency = columns["frequency"][0]
     terms = measure.noise_terms(columns)
     replacements = switch_replacements(where)
@@ -207,8 +207,8 @@ def noise_density(where):
 
 
 def noise(where):
-    frequency, total, contributions, estimated = noise_density(where)
-    show("estimated_channels", estimated)
+    frequency, total, contributions, unknown = noise_spectrum(where)
+    show("estimated_channels", unknown)
     show("irms_ua", 1e6 * measure.rms(frequency, total, 1e3, 1e7))
     groups = {}
     for (device, _), density in contributions.items():
