@@ -21,13 +21,19 @@ def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def dnl(where):
+def code_currents(where):
+    """The sink current at each of the 256 codes, in code order."""
     table = measure.read_table(where / "dnl.txt", ["v-sweep", "sink"])
     codes, currents = table["v-sweep"][0], measure.single(table, "sink")
     whole = np.abs(codes - np.round(codes)) < 1e-6
     currents = currents[whole][np.argsort(codes[whole])]
     if len(currents) != 256:
-        raise measure.MeasureError(f"dnl.txt holds {len(currents)} codes, not 256")
+        raise measure.MeasureError(f"{where / 'dnl.txt'} holds {len(currents)} codes, not 256")
+    return currents
+
+
+def dnl(where):
+    currents = code_currents(where)
     steps = measure.dnl(currents)
     value, index = measure.worst(steps)
     show("max_lsb", abs(value))
@@ -198,7 +204,8 @@ def group(device):
     return block.lstrip("x")
 
 
-def noise(where):
+def noise_spectrum(where):
+    """Frequency, corrected output density and each generator's part, from the files of the noise deck."""
     columns = measure.read_table(where / "noise.txt", None, finite=False)
     if "frequency" not in columns:
         raise measure.MeasureError("noise.txt has no frequency column")
@@ -208,7 +215,12 @@ def noise(where):
     unknown = measure.unknown_channels(terms, replacements)
     replacements |= drain_replacements(where, unknown)
     total, contributions = measure.corrected_noise(terms, replacements)
-    show("estimated_channels", len(unknown))
+    return frequency, total, contributions, len(unknown)
+
+
+def noise(where):
+    frequency, total, contributions, unknown = noise_spectrum(where)
+    show("estimated_channels", unknown)
     show("irms_ua", 1e6 * measure.rms(frequency, total, 1e3, 1e7))
     groups = {}
     for (device, _), density in contributions.items():
