@@ -68,6 +68,16 @@ Pins
      - output
      - DVDD
      - high once the calibration is done and the code is applied
+   * - ``disable``
+     - input
+     - DVDD
+     - asynchronous, high turns ``iout`` off within 1 us at any code, with or
+       without ``clk``, and keeps the trim code
+   * - ``recal``
+     - input
+     - DVDD
+     - a rising edge, high for at least two clocks, reruns the calibration
+       with ``iout`` off and ``ready`` low
 
 Key parameters
 --------------
@@ -265,6 +275,22 @@ measures that window either.
 At code 0 and 5.0 V on the pin, ``iout`` is 2.0 nA at tt and 31 nA at ff_hot,
 and the branch p-well junctions carry 146 pA from AVDD at ff_hot, of which
 ngspice's gmin accounts for about 26 pA (bench ``comp``).
+
+Disable, calibration on request and dropout
+-------------------------------------------
+
+``disable`` acts on the current loop through its own level shifter, never
+through the logic. The calibration switches clamp ``vgate`` and discharge Cc
+as at code 0, so the current falls within tens of nanoseconds and comes back
+from zero, without overshoot, when ``disable`` falls. ``recal`` reruns the
+search of the power-up (18 us at 2 MHz) with ``iout`` off and ``ready`` low.
+``pin_monitor`` holds the same clamp while the pin is below half of
+``vref_por`` (0.6 V), so a dip of the laser's supply ends with a clean return
+from zero instead of a current peak. A dip that stays between 0.6 V and 0.7 V
+is not caught and overshoots on its return (15.9 LSB at code 255 for 0.65 V,
+tt, bench ``dropout``, run outside the sign-off). The monitor draws 2 uA from
+``vref_por`` and about 4 uA from AVDD. ``output_control.rst`` describes all
+three, and the rows are in the table of the project's own rows below.
 
 Results
 -------
