@@ -1,5 +1,6 @@
 """Aubris yield model"""
 
+import contextlib
 import math
 import os
 import re
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, post, straps
 
 BOLTZMANN = 1.380649e-23
 BITS = 8
@@ -19,7 +20,7 @@ TRIM_BITS = 5
 TRIM_CODE = 16
 VREF = 0.15
 VOUT = 1.5
-SAMPLES = 2000
+SAMPLES = 10000
 SEED = 1
 
 # vgate where the transconductor's offset is taken (vref_por, as in calibration), and the step for its gain
@@ -33,13 +34,20 @@ INTEGRATION_S = 1.0e-6
 # Limits that the yield is counted against
 RESIDUAL_LIMIT_MV = 0.6
 DNL_LIMIT_LSB = 0.8
+RESIDUAL_STRETCH_MV = 0.3
+INL_STRETCH_LSB = 1.0
+
+# Drawn bank, and the codes around the two largest carries
+SENSE_GDS = "build/gds/sense_bank.gds"
+STEP_CODES = (0, 63, 64, 127, 128, FULL_CODE)
 
 # Mirror pairs of the transconductor, each with the same sensitivity in opposite sign
 OTA_PAIRS = [("xm1", "xm2"), ("xm5", "xm6"), ("xm7", "xm8"), ("xm9", "xm10"), ("xm11", "xm12")]
 
-# Noise band of the specification
+# Noise band of the specification, and the spot frequencies compared with .noise
 NOISE_LOW_HZ = 1e3
 NOISE_HIGH_HZ = 1e7
+NOISE_SPOTS_HZ = (1e3, 1e5, 1e6)
 
 
 class SimulationError(measure.MeasureError):
@@ -357,12 +365,42 @@ let gate = v(vgate)
 let tap_vgs = @m.xcore.xswitch0.xmt.msky130_fd_pr__nfet_g5v0d10v5[vgs]
 let tap_vth = @m.xcore.xswitch0.xmt.msky130_fd_pr__nfet_g5v0d10v5[vth]
 print sink gate tap_vgs tap_vth
+{chr(10).join(f"let switch{k} = 1 / (1 / @m.xcore.xswitch{k}.xmt.msky130_fd_pr__nfet_g5v0d10v5[gds] + @r.xcore.xswitch{k}.rt[resistance]){chr(10)}print switch{k}" for k in range(BITS))}
 ac dec 10 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}
 let transfer = mag(i(viout))
 wrdata core_transfer.txt transfer
 .endc
 .end
 """
+
+
+def steps_deck(environment, root):
+    """The core with the drawn bank at the codes around the two largest carries, as the DNL bench runs them."""
+    points = []
+    for code in STEP_CODES:
+        points.append(f"alter vcode dc = {code}\nop\nlet sink{code} = -i(viout)\nprint sink{code}")
+    return head("Aubris model: carry steps of the core on transistors", environment) + f"""
+.include "{root / 'spice/aubris_core.spice'}"
+.option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl1=400
+.param code=0 trim_code={TRIM_CODE} vout={VOUT} ac_ref=0
+.include "{root / 'benches/core_bench.inc'}"
+{CONTROL}
+{chr(10).join(points)}
+.endc
+.end
+"""
+
+
+def noise_deck(environment, root):
+    """The noise bench's own deck, on the netlists of this run."""
+    lines = (root / "benches/noise.sp").read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            line = f'.include "{(root / "benches" / words[1]).resolve()}"'
+        body.append(line)
+    return head(lines[0], environment) + "\n".join(body) + "\n"
 
 
 def calibration_deck(environment, root):
@@ -449,6 +487,10 @@ class Parameters:
     latch_sigma: float
     nmos_sigma: np.ndarray
     tap_sigma: np.ndarray
+    ports: np.ndarray
+    across: np.ndarray
+    gate_ohm: np.ndarray
+    switch_siemens: np.ndarray
     noise_frequency: np.ndarray
     noise_density: np.ndarray
     transfer: np.ndarray
@@ -495,17 +537,91 @@ def full_scale(parameters, offset, code=FULL_CODE):
     return code * sense_voltage(parameters, offset) / parameters.unit_ohm
 
 
-def code_currents(conductance, tap_conductance, threshold_shift, sense):
-    """Sink current at every code when the taps' weighted mean is held at sense.
+def ideal_ports(unit_ohm):
+    """Port matrix and unit voltages of a bank without straps, each tap on its own source."""
+    branch = np.diag(unit_ohm / 2.0 ** np.arange(BITS))
+    ports = np.block([[branch, branch], [branch, branch]])
+    owner = np.repeat(np.arange(BITS), [2 ** k for k in range(BITS)])
+    across = np.zeros((FULL_CODE, 2 * BITS))
+    across[np.arange(FULL_CODE), owner] = unit_ohm / 2.0 ** owner
+    across[np.arange(FULL_CODE), BITS + owner] = unit_ohm / 2.0 ** owner
+    return ports, across
 
-    Each enabled branch sits at sense plus the tap-weighted mean of the threshold shifts less its own, so the
-    branches' threshold errors cancel to first order and the currents follow the resistor conductances.
+
+def bank_ports(parameters, conductance_change):
+    """Port matrix of each sample, moved to first order by each unit's conductance change."""
+    change = np.atleast_2d(conductance_change)
+    weighted = change[:, :, None] * parameters.across[None]
+    return parameters.ports[None] - np.matmul(weighted.transpose(0, 2, 1), parameters.across)
+
+
+def code_currents(parameters, conductance_change, threshold_shift, switch_siemens, sense):
+    """Sink current at every code, for each sample row.
+
+    Each enabled branch NMOS sees the common gate less its threshold shift, its own 1/gm and the voltage
+    at its source in the bank's network. Each enabled tap switch joins its tap label to vsense, which the
+    loop holds at sense, and draws no net current from it. The currents of the switches flow in the bank,
+    so the taps are not taken to be equal.
     """
-    bits = (np.arange(2 ** BITS)[:, None] >> np.arange(BITS)) & 1
-    weight = tap_conductance @ bits.T
-    weighted_shift = (tap_conductance * threshold_shift) @ bits.T
-    mean_shift = np.divide(weighted_shift, weight, out=np.zeros_like(weight), where=weight > 0)
-    return sense * (conductance @ bits.T) + mean_shift * (conductance @ bits.T) - (conductance * threshold_shift) @ bits.T
+    ports = bank_ports(parameters, conductance_change)
+    samples = ports.shape[0]
+    shift = np.broadcast_to(threshold_shift, (samples, BITS))
+    switch = np.broadcast_to(switch_siemens, (samples, BITS))
+    currents = np.zeros((samples, 2 ** BITS))
+    for code in range(1, 2 ** BITS):
+        on = np.nonzero((code >> np.arange(BITS)) & 1)[0]
+        count = len(on)
+        sources, taps = on, BITS + on
+
+        # Unknowns: NMOS currents, tap switch currents, gate level
+        system = np.zeros((samples, 2 * count + 1, 2 * count + 1))
+        given = np.zeros((samples, 2 * count + 1))
+        system[:, :count, :count] = ports[:, sources][:, :, sources] + np.diag(parameters.gate_ohm[on])
+        system[:, :count, count:2 * count] = ports[:, sources][:, :, taps]
+        system[:, :count, -1] = -1
+        given[:, :count] = -shift[:, on]
+        system[:, count:2 * count, :count] = switch[:, on, None] * ports[:, taps][:, :, sources]
+        system[:, count:2 * count, count:2 * count] = switch[:, on, None] * ports[:, taps][:, :, taps] + np.eye(count)
+        given[:, count:2 * count] = switch[:, on] * sense
+        system[:, -1, count:2 * count] = 1
+        solution = np.linalg.solve(system, given[..., None])[..., 0]
+        currents[:, code] = np.sum(solution[:, :count], axis=1)
+    return currents
+
+
+def gate_resistance(ports, widths, feedback):
+    """1/gm of each branch, scaled as 1 over its width, so that the bank has the simulated feedback.
+
+    The feedback is the slope of the taps' weighted mean against the common gate, all branches on and
+    no tap switch, as the bank deck measures it.
+    """
+    widths = np.asarray(widths, dtype=float)
+    weights = 2.0 ** np.arange(BITS) / FULL_CODE
+
+    def slope(scale):
+        currents = np.linalg.solve(ports[:BITS, :BITS] + np.diag(scale / widths), np.ones(BITS))
+        return float(weights @ (ports[BITS:, :BITS] @ currents))
+
+    if not 0 < feedback < slope(0.0):
+        raise measure.MeasureError(f"a feedback of {feedback:.4g} is outside what the bank's network allows")
+    low, high = 0.0, 1.0
+    while slope(high) > feedback:
+        high *= 10
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if slope(middle) > feedback else (low, middle)
+    return 0.5 * (low + high) / widths
+
+
+def drawn_bank(gds, unit_ohm):
+    """Port matrix and unit voltages of the drawn bank, from its strap and contact network."""
+    print(f"model: strap network of {gds}", file=sys.stderr, flush=True)
+    try:
+        with contextlib.redirect_stdout(sys.stderr):
+            network = straps.build(straps.read_layout(gds, "sense_bank"))
+        return straps.ports(network, unit_ohm)
+    except straps.StrapError as error:
+        raise measure.MeasureError(f"strap network: {error}") from None
 
 
 def linearity(currents):
@@ -543,6 +659,46 @@ def output_noise(parameters):
     return math.sqrt(loop ** 2 + resistors * (NOISE_HIGH_HZ - NOISE_LOW_HZ))
 
 
+def output_density(parameters):
+    """Sink current noise density at each frequency of the model, the sum of the two parts of output_noise."""
+    resistors = 4 * BOLTZMANN * (parameters.temperature + 273.15) * FULL_CODE / parameters.unit_ohm
+    return np.sqrt((parameters.noise_density * parameters.transfer) ** 2 + resistors)
+
+
+def spectrum_figures(frequency, density):
+    """Density at the spot frequencies and rms over the band, in the order of noise_names."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    spots = [float(np.exp(np.interp(math.log(spot), np.log(frequency), np.log(density)))) for spot in NOISE_SPOTS_HZ]
+    return np.array(spots + [measure.rms(frequency, density, NOISE_LOW_HZ, NOISE_HIGH_HZ)])
+
+
+def noise_names():
+    spots = [f"{spot / 1e6:g}mhz" if spot >= 1e6 else f"{spot / 1e3:g}khz" for spot in NOISE_SPOTS_HZ]
+    return [f"density_{spot}" for spot in spots] + ["rms"]
+
+
+def worst_difference(values, references, relative=False):
+    """The signed difference of largest magnitude between two lists, as a fraction of the reference if relative."""
+    values, references = np.asarray(values, dtype=float), np.asarray(references, dtype=float)
+    if values.shape != references.shape or values.size == 0:
+        raise measure.MeasureError("the two lists to compare differ in length or are empty")
+    difference = values - references
+    if relative:
+        if np.any(references == 0):
+            raise measure.MeasureError("a reference value is zero")
+        difference = difference / references
+    return measure.worst(difference)[0]
+
+
+def carry_steps(currents):
+    """The 63 to 64 and 127 to 128 steps in LSB of the end-point line, from the currents at STEP_CODES."""
+    current = dict(zip(STEP_CODES, currents))
+    lsb = (current[FULL_CODE] - current[0]) / FULL_CODE
+    if not lsb > 0:
+        raise measure.MeasureError("the current does not rise from code 0 to full scale")
+    return np.array([(current[64] - current[63]) / lsb - 1, (current[128] - current[127]) / lsb - 1])
+
+
 def monte_carlo(parameters, samples=SAMPLES, seed=SEED):
     """Residual offset, linearity and trim range over mismatch samples."""
     generator = np.random.default_rng(seed)
@@ -562,37 +718,48 @@ def monte_carlo(parameters, samples=SAMPLES, seed=SEED):
     # Draw every unit resistor, branch NMOS and tap switch
     units = (parameters.body_ohm * (1 + parameters.body_sigma * generator.standard_normal((samples, FULL_CODE)))
              + parameters.head_ohm * (1 + parameters.head_sigma * generator.standard_normal((samples, FULL_CODE))))
-    owner = np.repeat(np.arange(BITS), [2 ** k for k in range(BITS)])
-    conductance = np.stack([np.sum(1 / units[:, owner == k], axis=1) for k in range(BITS)], axis=1)
+    change = 1 / units - 1 / (parameters.body_ohm + parameters.head_ohm)
     shift = parameters.nmos_sigma * generator.standard_normal((samples, BITS))
-    taps = 2.0 ** np.arange(BITS) * (1 + parameters.tap_sigma * generator.standard_normal((samples, BITS)))
+    switch = parameters.switch_siemens * (1 + parameters.tap_sigma * generator.standard_normal((samples, BITS)))
     sense = sense_voltage(parameters, parameters.offset_mid)
-    dnl, inl = linearity(code_currents(conductance, taps, shift, sense))
+    dnl, inl = linearity(code_currents(parameters, change, shift, switch, sense))
 
     return {"residual": residual, "codes": codes, "outside": outside, "dnl": dnl, "inl": inl}
 
 
 def figures(result):
     """Worst cases and yield over the samples."""
-    residual, dnl, inl = result["residual"], worst(result["dnl"]), worst(result["inl"])
-    passed = (np.abs(residual) <= RESIDUAL_LIMIT_MV * 1e-3) & (dnl <= DNL_LIMIT_LSB) & ~result["outside"]
-    return {
+    residual, dnl, inl = np.abs(result["residual"]), worst(result["dnl"]), worst(result["inl"])
+    rows = {
+        "residual": residual <= RESIDUAL_LIMIT_MV * 1e-3,
+        "dnl": dnl <= DNL_LIMIT_LSB,
+        "residual_stretch": residual <= RESIDUAL_STRETCH_MV * 1e-3,
+        "inl_stretch": inl <= INL_STRETCH_LSB,
+    }
+    inside = ~result["outside"]
+    found = {
         "samples": len(residual),
-        "residual_max_mv": 1e3 * float(np.max(np.abs(residual))),
-        "residual_sigma_mv": 1e3 * float(np.std(residual)),
+        "residual_max_mv": 1e3 * float(np.max(residual)),
+        "residual_sigma_mv": 1e3 * float(np.std(result["residual"])),
         "outside_range_pct": 100 * float(np.mean(result["outside"])),
         "inl_max_lsb": float(np.max(inl)),
         "dnl_max_lsb": float(np.max(dnl)),
         "step_128_sigma_lsb": float(np.std(result["dnl"][:, 127])),
         "step_129_sigma_lsb": float(np.std(result["dnl"][:, 128])),
-        "yield_pct": 100 * float(np.mean(passed)),
     }
+    for name, passed in rows.items():
+        found[f"yield_{name}_pct"] = 100 * float(np.mean(passed))
+    found["yield_pct"] = 100 * float(np.mean(rows["residual"] & rows["dnl"] & inside))
+    found["yield_all_pct"] = 100 * float(np.mean(np.logical_and.reduce(list(rows.values())) & inside))
+    return found
 
 
 # Block simulations
 
 def block_parameters(environment, root):
     folder = Path(environment["dir"])
+    if not (root / SENSE_GDS).exists():
+        raise measure.MeasureError(f"{SENSE_GDS} is missing, so the bank's strap network is unknown (make layout)")
     netlist = Path(environment["netlist"]).read_text()
     kit = kit_parameters(Path(environment["header"]).read_text())
 
@@ -605,6 +772,9 @@ def block_parameters(environment, root):
         resistor = {"w": float(resistor_unit[0].rsplit("_", 1)[1].replace("p", ".")), **resistor}
     body_sigma = kit["sw_mm_sky130_fd_pr__res_high_po"] / math.sqrt(resistor["w"] * resistor["l"])
     head_sigma = kit["sw_mm_sky130_fd_pr__res_generic_po_head"] / math.sqrt(resistor["w"])
+
+    # Strap and contact network of the drawn bank
+    ports, across = drawn_bank(root / SENSE_GDS, unit["unit_ohm"])
 
     # Transconductor, trim DAC and their mismatch sensitivities
     devices, sigmas = [], []
@@ -639,9 +809,11 @@ def block_parameters(environment, root):
     bank = measure.read_table(folder / "bank.txt", ["v-sweep", "mean"])
     gate, mean = measure.single(bank, "v-sweep"), measure.single(bank, "mean")
     vgate_run, feedback = crossing(gate, mean, target)
+    gate_ohm = gate_resistance(ports, [branch_nmos[k][1] for k in range(BITS)], feedback)
 
     # Core: transfer to the sink and the tap switch overdrive
-    core = simulate(folder, "model_core", core_deck(environment, root), ["sink", "gate", "tap_vgs", "tap_vth"])
+    switch_names = [f"switch{k}" for k in range(BITS)]
+    core = simulate(folder, "model_core", core_deck(environment, root), ["sink", "gate", "tap_vgs", "tap_vth", *switch_names])
     transfer = measure.read_table(folder / "core_transfer.txt", ["frequency", "transfer"])
     frequency = measure.single(noise, "frequency")
     if not np.allclose(measure.single(transfer, "frequency"), frequency, rtol=1e-6):
@@ -676,9 +848,25 @@ def block_parameters(environment, root):
         vgate_calibration=OFFSET_GATE_V, vgate_run=vgate_run, feedback=feedback, integration_gain=integration_gain,
         pretrim_sigma=pretrim, cell_sigma=cell_sigma, latch_sigma=latch_sigma,
         nmos_sigma=np.array(nmos_sigma), tap_sigma=np.array(tap_sigma),
+        ports=ports, across=across, gate_ohm=gate_ohm, switch_siemens=np.array([core[name] for name in switch_names]),
         noise_frequency=frequency, noise_density=measure.single(noise, "inoise_spectrum"),
         transfer=measure.single(transfer, "transfer"), temperature=float(environment["temp"]))
     return parameters, ota["offset_fixed"], core["sink"]
+
+
+def transistor_steps(environment, root):
+    """The carry steps of the core on transistors, with the drawn bank, at this run's corner."""
+    names = [f"sink{code}" for code in STEP_CODES]
+    found = simulate(Path(environment["dir"]), "model_steps", steps_deck(environment, root), names, minutes=10)
+    return carry_steps([found[name] for name in names])
+
+
+def bench_noise(environment, root):
+    """Output noise density of the noise bench's deck, with the channel terms that the kit gives wrong estimated."""
+    folder = Path(environment["dir"])
+    simulate(folder, "model_noise", noise_deck(environment, root), [], minutes=15)
+    frequency, total, _, _ = post.noise_spectrum(folder)
+    return frequency, total
 
 
 def crossing(scale, signal, level):
@@ -713,6 +901,8 @@ def main():
     try:
         environment = environment_from(os.environ)
         parameters, offset_fixed, transistors = block_parameters(environment, root)
+        steps = transistor_steps(environment, root)
+        frequency, bench_density = bench_noise(environment, root)
     except measure.MeasureError as error:
         sys.stderr.write(f"aubris.model: {error}\n")
         return 1
@@ -744,11 +934,37 @@ def main():
     show("fs_agree_signed_pct", agreement)
     show("fs_agree_pct", abs(agreement))
 
+    # Carry steps of the drawn bank without mismatch, against the transistors
+    nominal = code_currents(parameters, np.zeros(FULL_CODE), np.zeros(BITS), parameters.switch_siemens,
+                            sense_voltage(parameters, parameters.offset_mid))
+    dnl, _ = linearity(nominal)
+    model_steps = np.array([dnl[0, 63], dnl[0, 127]])
+    for name, value, step in zip(("step_64", "step_128"), model_steps, steps):
+        show(f"{name}_model_lsb", value)
+        show(f"{name}_transistor_lsb", step)
+    show("dnl_nominal_max_lsb", float(np.max(np.abs(dnl))))
+    show("step_agree_lsb", worst_difference(model_steps, steps))
+
+    # Output noise at code 255
+    # Both sides are estimates from .noise, because ngspice has no periodic noise analysis, and the
+    # bench side is the noise bench's own deck, run here on this run's netlists.
+    print("noise estimates from .noise: model (transconductor and units) against the noise bench's deck", flush=True)
+    if not np.allclose(frequency, parameters.noise_frequency, rtol=1e-6):
+        sys.stderr.write("aubris.model: the noise bench and the model are on different frequencies\n")
+        return 1
+    model_noise = spectrum_figures(parameters.noise_frequency, output_density(parameters))
+    bench_noise_figures = spectrum_figures(frequency, bench_density)
+    for name, value, reference in zip(noise_names(), model_noise, bench_noise_figures):
+        unit, scale = ("ua", 1e6) if name == "rms" else ("pa", 1e12)
+        show(f"noise_estimate_{name}_model_{unit}", scale * value)
+        show(f"noise_estimate_{name}_bench_{unit}", scale * reference)
+    show("noise_estimate_agree_pct", 100 * worst_difference(model_noise, bench_noise_figures, relative=True))
+    show("noise_irms_ua", 1e6 * output_noise(parameters))
+
     # Mismatch samples
     print(f"model: {SAMPLES} mismatch samples", file=sys.stderr, flush=True)
     for name, value in figures(monte_carlo(parameters)).items():
         show(name, value)
-    show("noise_irms_ua", 1e6 * output_noise(parameters))
     return 0
 
 

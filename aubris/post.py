@@ -32,6 +32,7 @@ def dnl(where):
     value, index = measure.worst(steps)
     show("max_lsb", abs(value))
     show("worst_step", index + 1)
+    show("step_64_lsb", steps[63])
     show("step_128_lsb", steps[127])
     show("step_129_lsb", steps[128])
     show("inl_lsb", abs(measure.worst(measure.inl(currents))[0]))
@@ -186,7 +187,8 @@ def group(device):
     return block.lstrip("x")
 
 
-def noise(where):
+def noise_spectrum(where):
+    """Frequency, corrected output density and each generator's part, from the files of the noise deck."""
     columns = measure.read_table(where / "noise.txt", None, finite=False)
     if "frequency" not in columns:
         raise measure.MeasureError("noise.txt has no frequency column")
@@ -196,7 +198,12 @@ def noise(where):
     unknown = measure.unknown_channels(terms, replacements)
     replacements |= drain_replacements(where, unknown)
     total, contributions = measure.corrected_noise(terms, replacements)
-    show("estimated_channels", len(unknown))
+    return frequency, total, contributions, len(unknown)
+
+
+def noise(where):
+    frequency, total, contributions, unknown = noise_spectrum(where)
+    show("estimated_channels", unknown)
     show("irms_ua", 1e6 * measure.rms(frequency, total, 1e3, 1e7))
     groups = {}
     for (device, _), density in contributions.items():

@@ -559,6 +559,67 @@ def solve(network, branch, r_unit=R_UNIT):
     return {"collector": at(tap[0]) - top, "ground": bottom, "added": at(tap[0]) - top + bottom}
 
 
+def ports(network, r_unit=R_UNIT, branches=range(BRANCHES)):
+    """Resistance matrix of the bank between its NMOS sources and tap labels, with the units in.
+
+    The first ports are the sources of the branches in order and the next ones their tap labels. Entry
+    (p, q) is the voltage at p for 1 A into q, so the branches' shared vss strap shows between them. The
+    second result holds, for each unit in branch and index order, the voltage across it for 1 A into each
+    port, so a unit's conductance moves entry (p, q) by minus the product of its row's p and q values.
+    """
+    branches = list(branches)
+    units = sorted((u for u in network.units if u.branch in branches), key=lambda u: (u.branch, u.index))
+    resistances = np.broadcast_to(np.asarray(r_unit, dtype=float), (len(units),))
+    nets = {"vss"} | {f"tap{b}" for b in branches}
+    ground = set(network.ports["vss"])
+    nodes = sorted({n for a, b, _, _ in network.resistors for n in (a, b) if network.nets.get(n) in nets}
+                   | {u.top for u in units} | {u.bottom for u in units}
+                   | {network.source[b] for b in branches if b in network.source})
+    where = {n: k for k, n in enumerate(n for n in nodes if n not in ground)}
+    matrix = np.zeros((len(where), len(where)))
+
+    def stamp(a, b, conductance):
+        for first, second in ((a, b), (b, a)):
+            if first in where:
+                matrix[where[first], where[first]] += conductance
+                if second in where:
+                    matrix[where[first], where[second]] -= conductance
+
+    for a, b, value, _ in network.resistors:
+        if network.nets.get(a) in nets or network.nets.get(b) in nets:
+            stamp(a, b, 1.0 / value)
+    for unit, resistance in zip(units, resistances):
+        stamp(unit.top, unit.bottom, 1.0 / resistance)
+
+    # Solve for 1 A into each port
+    terminals = []
+    for branch in branches:
+        if branch not in network.source:
+            raise StrapError(f"branch {branch}: no source contact")
+        terminals.append(network.source[branch])
+    for branch in branches:
+        tap = network.ports.get(f"tap{branch}")
+        if not tap:
+            raise StrapError(f"no tap{branch} label")
+        terminals.append(tap[0])
+    if any(node not in where for node in terminals):
+        raise StrapError("a source or tap lies on the vss port")
+    injected = np.zeros((len(where), len(terminals)))
+    for column, node in enumerate(terminals):
+        injected[where[node], column] = 1.0
+    try:
+        voltage = np.linalg.solve(matrix, injected)
+    except np.linalg.LinAlgError as error:
+        raise StrapError(f"singular bank network ({error})") from error
+
+    def at(node):
+        return np.zeros(len(terminals)) if node in ground else voltage[where[node]]
+
+    resistance = np.array([at(node) for node in terminals])
+    across = np.array([at(u.top) - at(u.bottom) for u in units])
+    return resistance, across
+
+
 def error_lsb(branch, added):
     """Current change at code 2^i in LSB, for the branch's added resistance."""
     weight = 2.0 ** branch

@@ -145,7 +145,7 @@ block, find the rows that cover it and rerun their benches.
        the fraction outside the trim range.
      - ``ota`` at tt, 40 samples: pre-trim sigma 0.785 mV. ``cal``, 12 samples:
        trim codes 10 to 22 of 0 to 31 at every corner, so every sample is
-       inside the trim range. The model, 2000 samples at each corner: pre-trim sigma 0.80 mV and no sample outside the trim range.
+       inside the trim range. The model, 10,000 samples at each corner: pre-trim sigma 0.80 mV and no sample outside the trim range.
    * - R10
      - moderate
      - A Kelvin tap at the end of a long unit collector sees part of the

@@ -142,9 +142,14 @@ the README and in ``signoff/pending``.
      - Slow AVDD ramps up and down, and DVDD held low
      - ``rise_v``, ``hyst_mv``
    * - ``model``
-     - Block simulations at the corner, then the Python model over 2000
-       samples (``aubris/model.py``)
-     - ``fs_agree_pct``, ``residual_max_mv``, ``inl_max_lsb``
+     - Block simulations at the corner, the strap network of the drawn bank,
+       the core on transistors at codes 0, 63, 64, 127, 128 and 255, the
+       noise bench's deck, then the Python model over 10,000 samples
+       (``aubris/model.py``)
+     - ``fs_agree_pct``, ``step_agree_lsb``, ``noise_estimate_agree_pct``,
+       ``residual_max_mv``, ``inl_max_lsb``, the yield of each row
+       (``yield_<row>_pct``) and the sigma of the 127 to 128 and 128 to 129
+       steps
    * - ``ramp``
      - The AVDD ramp at code 255, with the references on from the start
        (``follow`` 0) or ramped with AVDD (``follow`` 1)
@@ -153,6 +158,11 @@ the README and in ``signoff/pending``.
      - Power-up at code 128 with ``vref_por`` (``late`` 0) or ``ibias``
        (``late`` 1) held off until 20 us after AVDD
      - ``i128_error_pct``
+
+The model needs ``build/gds/sense_bank.gds`` (``make layout``) and stops with
+an error without it. It compares its own output noise at code 255 with the
+noise bench's deck, which it runs itself on the same netlists, because a row
+of the sign-off takes its figure from one bench.
 
 Note that the noise figure is an estimate from ``.noise``. The PDK gives a
 fully-on nfet_g5v0d10v5 a channel noise that is negative or not a number, so

@@ -190,6 +190,10 @@ def test_post_dnl_prints_figures(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["max_lsb"]) == pytest.approx(0.5, abs=0.01)
     assert float(printed["worst_step"]) == 128
+    lsb = (currents[-1] - currents[0]) / 255 / 50e-6
+    assert float(printed["step_128_lsb"]) == pytest.approx(1.5 / lsb - 1, rel=1e-5)
+    assert float(printed["step_129_lsb"]) == pytest.approx(1 / lsb - 1, rel=1e-5)
+    assert float(printed["step_64_lsb"]) == pytest.approx(1 / lsb - 1, rel=1e-5)
 
 
 def test_post_fails_on_a_missing_file(tmp_path, monkeypatch):

@@ -4,16 +4,20 @@ import dataclasses
 import math
 import shutil
 
+import gdstk
 import numpy as np
 import pytest
 
-from aubris import measure, model
+from aubris import measure, model, straps
+from test_straps import line, single
 
 LSB = 0.32e-3
+UNIT_SWITCH = 1 / 700.0
 
 
 def parameters(**changes):
-    """A model at round values: 3 kOhm units, a 0.32 mV trim LSB, no mismatch and an ideal loop."""
+    """A model at round values: 3 kOhm units without straps, a 0.32 mV trim LSB, no mismatch and an ideal loop."""
+    ports, across = model.ideal_ports(3000.0)
     base = model.Parameters(
         unit_ohm=3000.0, head_ohm=200.0, body_ohm=2800.0, head_sigma=0.0, body_sigma=0.0,
         offset_mid=0.0, trim_lsb=LSB, half_step=LSB / 2, gain=1e30, gm=150e-6,
@@ -21,14 +25,16 @@ def parameters(**changes):
         pretrim_sigma=0.0, cell_sigma=0.0, latch_sigma=0.0,
         nmos_sigma=np.zeros(8), tap_sigma=np.zeros(8),
         noise_frequency=np.logspace(3, 7, 41), noise_density=np.full(41, 1e-15), transfer=np.full(41, 0.085),
-        temperature=27.0)
+        temperature=27.0, ports=ports, across=across, gate_ohm=np.zeros(8),
+        switch_siemens=UNIT_SWITCH * 2.0 ** np.arange(8))
     return dataclasses.replace(base, **changes)
 
 
-def exact_branches(samples=1):
-    conductance = np.tile(2.0 ** np.arange(8) / 3000.0, (samples, 1))
-    taps = np.tile(2.0 ** np.arange(8), (samples, 1))
-    return conductance, taps
+def currents(p=None, change=None, shift=None, switch=None, sense=0.15):
+    p = p or parameters()
+    return model.code_currents(p, np.zeros(255) if change is None else change,
+                               np.zeros(8) if shift is None else shift,
+                               p.switch_siemens if switch is None else switch, sense)
 
 
 # Full scale
@@ -112,36 +118,120 @@ def test_latch_threshold_shifts_the_decision():
 # Linearity
 
 def test_zero_mismatch_gives_zero_inl_and_dnl():
-    conductance, taps = exact_branches()
-    dnl, inl = model.linearity(model.code_currents(conductance, taps, np.zeros((1, 8)), 0.15))
+    dnl, inl = model.linearity(currents())
     assert np.allclose(dnl, 0, atol=1e-12) and np.allclose(inl, 0, atol=1e-12)
 
 
 def test_weighted_taps_cancel_threshold_shifts():
-    conductance, taps = exact_branches()
     shift = np.array([[3e-3, -2e-3, 1e-3, 0, 4e-3, -1e-3, 2e-3, -3e-3]])
-    currents = model.code_currents(conductance, taps, shift, 0.15)
-    assert np.allclose(currents[0], 0.15 * np.arange(256) / 3000, rtol=1e-12, atol=1e-15)
+    assert np.allclose(currents(shift=shift)[0], 0.15 * np.arange(256) / 3000, rtol=1e-12, atol=1e-15)
 
 
 def test_tap_weight_error_with_shifts_gives_the_hand_result():
     # Code 3: branches 0 and 1, tap of branch 1 10 % strong, its threshold 3 mV high
-    conductance, taps = exact_branches()
-    taps[0, 1] *= 1.1
+    switch = UNIT_SWITCH * 2.0 ** np.arange(8)
+    switch[1] *= 1.1
     shift = np.zeros((1, 8))
     shift[0, 1] = 3e-3
     mean = 2.2 * 3e-3 / 3.2
     expected = (1 * (0.15 + mean) + 2 * (0.15 + mean - 3e-3)) / 3000
-    assert model.code_currents(conductance, taps, shift, 0.15)[0, 3] == pytest.approx(expected, rel=1e-12)
+    assert currents(shift=shift, switch=switch)[0, 3] == pytest.approx(expected, rel=1e-12)
+
+
+def test_gate_resistance_halves_a_lone_threshold_shift():
+    # Branch 0 alone with 1/gm equal to its 3 kOhm: the source follows half of the gate
+    p = parameters(gate_ohm=3000.0 / 2.0 ** np.arange(8), switch_siemens=np.full(8, 1e-12))
+    shift = np.zeros(8)
+    shift[0] = 2e-3
+    assert currents(p, shift=shift, sense=0.15)[0, 1] == pytest.approx(0.15 / 3000, rel=1e-6)
+    assert model.gate_resistance(p.ports, 2.0 ** np.arange(8), 0.5) == pytest.approx(3000.0 / 2.0 ** np.arange(8), rel=1e-9)
 
 
 def test_msb_resistor_error_gives_the_known_carry_step():
-    conductance, taps = exact_branches()
-    conductance[0, 7] *= 1.01
-    dnl, inl = model.linearity(model.code_currents(conductance, taps, np.zeros((1, 8)), 0.15))
-    lsb = (255 + 1.28) / 255
-    assert dnl[0, 127] == pytest.approx((128 * 1.01 - 127) / lsb - 1, rel=1e-9)
-    assert inl[0, 128] == pytest.approx(128 * 1.01 / lsb - 128, rel=1e-9)
+    # Every MSB unit 1 % more conductive; the network is linear in the resistance, so the branch gains 1 / 0.99
+    change = np.zeros(255)
+    change[127:] = 0.01 / 3000
+    dnl, inl = model.linearity(currents(change=change))
+    gain = 1 / 0.99
+    lsb = (127 + 128 * gain) / 255
+    assert dnl[0, 127] == pytest.approx((128 * gain - 127) / lsb - 1, rel=1e-9)
+    assert inl[0, 128] == pytest.approx(128 * gain / lsb - 128, rel=1e-9)
+
+
+# Strap network
+
+def drawn_branch(path, branch):
+    """The ideal bank with one branch replaced by its drawn network."""
+    ports, across = model.ideal_ports(3000.0)
+    network = straps.build(straps.read_layout(path))
+    drawn, drawn_across = straps.ports(network, 3000.0, branches=[branch])
+    chosen = [branch, 8 + branch]
+    ports[np.ix_(chosen, chosen)] = drawn
+    owner = np.repeat(np.arange(8), [2 ** k for k in range(8)])
+    across[owner == branch] = 0
+    across[np.ix_(owner == branch, chosen)] = drawn_across
+    return parameters(ports=ports, across=across)
+
+
+def test_added_resistance_lowers_the_branch_current_by_a_known_amount(tmp_path):
+    # One unit with 12.5 Ohm of met1 to its source and 8.5 Ohm of via and met2 to vss. With the tap
+    # label at the source, the loop holds 150 mV across 3021 Ohm; with the label on the unit's head,
+    # across the unit and the vss part alone.
+    path, _ = single(tmp_path)
+    at_source = currents(drawn_branch(path, 0))[0, 1]
+    assert at_source == pytest.approx(0.15 / (3000 + 12.5 + 2.25 + 6.25), rel=1e-9)
+    assert at_source / (0.15 / 3000) - 1 == pytest.approx(-21.0 / 3021.0, rel=1e-6)
+    (tmp_path / "head").mkdir()
+    path, _ = single(tmp_path / "head", tap_end=False)
+    at_head = currents(drawn_branch(path, 0))[0, 1]
+    assert at_head == pytest.approx(0.15 / (3000 + 2.25 + 6.25), rel=1e-9)
+
+
+def test_unit_weights_follow_an_exact_solution(tmp_path):
+    # A unit's first-order weight against the network solved again with that unit 1 % more conductive
+    path, _, _ = line(tmp_path)
+    network = straps.build(straps.read_layout(path))
+    ports, across = straps.ports(network, 3000.0, branches=[6])
+    for unit in (0, 31, 63):
+        resistance = np.full(64, 3000.0)
+        resistance[unit] /= 1.01
+        exact = straps.ports(network, resistance, branches=[6])[0]
+        predicted = ports - np.outer(across[unit], across[unit]) * 0.01 / 3000
+        assert np.allclose(predicted, exact, rtol=0, atol=1e-3 * np.max(np.abs(exact - ports)))
+    # Units near the fed end carry more of the current, so they weigh more
+    assert across[0, 1] > across[63, 1]
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model.drawn_bank(tmp_path / "sense_bank.gds", 3000.0)
+
+
+def test_missing_strap_fails(tmp_path):
+    # The met1 strap from the unit to the source and the tap label is left out
+    path, _ = single(tmp_path)
+    library = gdstk.read_gds(str(path))
+    cell = library.cells[0]
+    strap = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (68, 20)
+             and np.ptp(polygon.points[:, 0]) > 50]
+    assert len(strap) == 1
+    cell.remove(strap[0])
+    library.write_gds(str(path))
+    with pytest.raises(measure.MeasureError):
+        model.drawn_bank(path, 3000.0)
+
+
+def test_bank_without_every_branch_fails(tmp_path):
+    path, _ = single(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        model.drawn_bank(path, 3000.0)
+
+
+def test_carry_steps_from_the_currents_at_their_codes():
+    lsb = 50e-6
+    current = {0: 0.0, 63: 63 * lsb, 64: 64.2 * lsb, 127: 127.2 * lsb, 128: 127.9 * lsb, 255: 255 * lsb}
+    steps = model.carry_steps([current[code] for code in model.STEP_CODES])
+    assert steps == pytest.approx([0.2, -0.3], abs=1e-9)
 
 
 def test_linearity_refuses_a_falling_current():
@@ -172,8 +262,13 @@ def test_figures_pick_the_largest_magnitude_in_either_order():
 
 
 def test_figures_count_the_yield():
-    figures = model.figures(result([0.1e-3, 0.7e-3, 0.2e-3, 0.3e-3], [0.1] * 4, [0.1, 0.1, 0.9, 0.1]))
+    figures = model.figures(result([0.1e-3, 0.7e-3, 0.2e-3, 0.35e-3], [0.1, 0.1, 0.1, 1.2], [0.1, 0.1, 0.9, 0.1]))
+    assert figures["yield_residual_pct"] == pytest.approx(75)
+    assert figures["yield_dnl_pct"] == pytest.approx(75)
+    assert figures["yield_residual_stretch_pct"] == pytest.approx(50)
+    assert figures["yield_inl_stretch_pct"] == pytest.approx(75)
     assert figures["yield_pct"] == pytest.approx(50)
+    assert figures["yield_all_pct"] == pytest.approx(25)
 
 
 def test_worst_of_each_row():
@@ -214,6 +309,36 @@ def test_unit_mismatch_gives_the_expected_carry_spread():
 
 
 # Noise
+
+def test_output_density_gives_the_output_noise():
+    p = parameters(noise_density=np.linspace(60e-9, 10e-9, 41))
+    figures = model.spectrum_figures(p.noise_frequency, model.output_density(p))
+    assert figures[-1] == pytest.approx(model.output_noise(p), rel=1e-9)
+
+
+def test_spot_densities_of_a_known_spectrum():
+    frequency = np.logspace(3, 7, 41)
+    density = 1e-9 * np.sqrt(1 + 1e5 / frequency)
+    figures = model.spectrum_figures(frequency, density)
+    assert figures[:3] == pytest.approx([1e-9 * math.sqrt(101), 1e-9 * math.sqrt(2), 1e-9 * math.sqrt(1.1)], rel=1e-9)
+
+
+@pytest.mark.parametrize("values, worst", [([110.0, 95.0], 0.10), ([90.0, 105.0], -0.10), ([100.0, 100.0], 0.0)])
+def test_noise_comparison_takes_the_worst_in_either_order(values, worst):
+    references = [100.0, 100.0]
+    assert model.worst_difference(values, references, relative=True) == pytest.approx(worst)
+    assert model.worst_difference(values[::-1], references, relative=True) == pytest.approx(worst)
+    # Swapping model and bench keeps the worst figure, with its sign and the other reference
+    swapped = model.worst_difference(references, values, relative=True)
+    assert abs(swapped) == pytest.approx(max(abs(100 / v - 1) for v in values))
+
+
+def test_comparison_refuses_unequal_lists():
+    with pytest.raises(measure.MeasureError):
+        model.worst_difference([1.0, 2.0], [1.0], relative=True)
+    with pytest.raises(measure.MeasureError):
+        model.worst_difference([1.0], [0.0], relative=True)
+
 
 def test_output_noise_of_a_flat_density():
     density, gain = 20e-9, 0.085

@@ -49,7 +49,18 @@ Every figure below comes from the full `signoff run` of CI in a clean clone, wit
 | Logic bench failures | 0 | 0 | | | sar_rtl |
 | Logic routed with the stock flow: violations, worst setup and hold slack at slow and fast with a 5 % derate | 0, 0 ns, 0 ns | 0, 397 ns, 0.134 ns | | | sar_flow |
 
-The Python model (bench `model`) takes its parameters from block simulations at the same corner, the bank extracted, and runs 2000 seeded samples. Its stretch figures, from the model, are a worst residual offset of 0.203, 0.203 and 0.217 mV (stretch limit 0.3 mV) and a worst INL of 0.211, 0.210 and 0.212 LSB (stretch limit 1 LSB) at tt, ss_cold and ff_hot. The model does not yet add the strap network of the drawn bank.
+The Python model (bench `model`) takes its parameters from block simulations at the same corner, the bank extracted, and runs 10,000 seeded samples. It reads the drawn bank (build/gds/sense_bank.gds) and builds the same strap and contact network as `aubris/straps.py` does for the extraction, so every unit weighs in its branch as its place in the network makes it, the branches share the vss strap, and the tap switches' currents flow in the bank. The model stops with an error if the GDS is missing. The figures below are from `signoff sim signoff/aubris.toml model` at each corner, outside a full sign-off run.
+
+| Model figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Worst residual offset (mV, stretch limit 0.3) | 0.232 | 0.218 | 0.241 |
+| Worst INL (LSB, stretch limit 1) | 0.280 | 0.279 | 0.288 |
+| Worst DNL (LSB) | 0.405 | 0.394 | 0.424 |
+| Sigma of the 127 to 128 step (LSB) | 0.098 | 0.095 | 0.102 |
+| Sigma of the 128 to 129 step (LSB) | 0.0072 | 0.0071 | 0.0075 |
+| Yield of the residual offset (0.6 mV), the DNL (0.8 LSB), both stretch rows, and all together | 100 % | 100 % | 100 % |
+| Samples whose offset is outside the trim range | 0 | 0 | 0 |
+| Bench CPU time (s) | 94 | 84 | 86 |
 
 The project adds rows of its own for the cases that its design reviews raised:
 
@@ -67,8 +78,10 @@ The project adds rows of its own for the cases that its design reviews raised:
 | Latch threshold in calibration, referred to the input | within 50 uV | 4.7 | 15.1 | -16.5 | latch_cal |
 | Largest iout before power_good, references on from the start or following AVDD | at most 5 uA | 1.63 | 0.55 | 0.96 | ramp |
 | Code-128 current with vref_por or ibias 20 us after AVDD | within 1 % | 0.050 | 0.052 | 0.037 | late_ref |
+| Model 63 to 64 and 127 to 128 steps without mismatch against the core on transistors with the extracted bank (worst difference) | within 0.05 LSB | -0.0007 | -0.0009 | 0.0032 | model |
+| Model output noise at code 255 against the noise bench's deck, worst of 1 kHz, 100 kHz and 1 MHz and the rms (both estimates from .noise) | within 10 % | -0.46 | -0.75 | -0.34 | model |
 
-`signoff run signoff/aubris.toml` ends with SIGNOFF PASS in CI (28 of 28 rows, 3 of 3 planted faults). `signoff run signoff/sense_bank.toml` ends with SIGNOFF PASS (DRC, LVS, extraction, the extracted DNL row and the planted layout fault) in a run of the working tree after its bench was changed to bring the other blocks' schematics itself, because the analog configuration lists the drawn bank alone. The extracted DNL row above is from that run. The drawn bank is DRC-clean in the kit's KLayout deck and in Magic's full rules, and LVS matches. The crossing runs are still missing and are listed in [signoff/pending](signoff/pending). One CI run took about 73 minutes on 8 cores (the whole-circuit sign-off's spec check alone 60 minutes), far above the 30 minutes aimed at, because every transient bench now simulates 255 NMOS fingers, 255 units and 1774 strap resistors of the extracted bank. The sign-off's own tables of the last run are left in build/signoff/NAME/spec/table.md.
+`signoff run signoff/aubris.toml` ended with SIGNOFF PASS in CI (28 of 28 rows, 3 of 3 planted faults) before the two model rows on the carry steps and the noise spectrum were added. Those two rows hold at every corner in `signoff sim`, and have not yet been through a full run. `signoff run signoff/sense_bank.toml` ends with SIGNOFF PASS (DRC, LVS, extraction, the extracted DNL row and the planted layout fault) in a run of the working tree after its bench was changed to bring the other blocks' schematics itself, because the analog configuration lists the drawn bank alone. The extracted DNL row above is from that run. The drawn bank is DRC-clean in the kit's KLayout deck and in Magic's full rules, and LVS matches. The crossing runs are still missing and are listed in [signoff/pending](signoff/pending). One CI run took about 73 minutes on 8 cores (the whole-circuit sign-off's spec check alone 60 minutes), far above the 30 minutes aimed at, because every transient bench now simulates 255 NMOS fingers, 255 units and 1774 strap resistors of the extracted bank. The sign-off's own tables of the last run are left in build/signoff/NAME/spec/table.md.
 
 ## Pins
 
