@@ -311,6 +311,59 @@ the 191 to 192 step (a one-sample ``dnl`` run outside the sign-off). The
 worst DNL of the analog configuration, with the bank extracted and 8 mismatch
 samples at tt, is 0.200 LSB (``dnl_extracted`` in ``signoff run signoff/sense_bank.toml``, limit 0.8 LSB).
 
+The model (bench ``model``) builds the same network from the drawn bank, with
+the currents of the tap switches flowing in it. Without mismatch it gives the
+steps at the two largest carries as the core does on transistors with the
+extracted bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, no mismatch (LSB)
+     - Model, tt
+     - Transistors, tt
+     - Model, ss_cold
+     - Transistors, ss_cold
+     - Model, ff_hot
+     - Transistors, ff_hot
+   * - 63 to 64
+     - -0.0042
+     - -0.0041
+     - -0.0048
+     - -0.0046
+     - -0.0041
+     - -0.0055
+   * - 127 to 128
+     - -0.0466
+     - -0.0459
+     - -0.0470
+     - -0.0461
+     - -0.0491
+     - -0.0523
+
+With mismatch, the spread of the two steps around code 128 follows from the
+unit resistors (0.61 % each at tt, the model's ``unit_sigma_pct``). The model's sigma
+comes from 10,000 samples, and the ``dnl`` bench prints the same steps for
+each of its 8 samples (``step_128_lsb`` and ``step_129_lsb``). The 8 samples
+bound the sigma only loosely, to about 0.04 to 0.12 LSB for the 127 to 128
+step at 95 % confidence.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sigma at tt (LSB)
+     - Model, 10,000 samples
+     - Transistors, 8 samples
+     - Transistor samples, lowest and highest
+   * - 127 to 128
+     - 0.098
+     - 0.059
+     - -0.087, 0.063
+   * - 128 to 129
+     - 0.0072
+     - 0.0052
+     - -0.0097, 0.0059
+
 What is not verified
 --------------------
 
