@@ -60,7 +60,7 @@ The Python model (bench `model`) takes its parameters from block simulations at 
 | Sigma of the 128 to 129 step (LSB) | 0.0072 | 0.0071 | 0.0075 |
 | Yield of the residual offset (0.6 mV), the DNL (0.8 LSB), both stretch rows, and all together | 100 % | 100 % | 100 % |
 | Samples whose offset is outside the trim range | 0 | 0 | 0 |
-| Bench CPU time (s) | 85 | 84 | 86 |
+| Bench CPU time (s) | 85 | 92 | 96 |
 
 The project adds rows of its own for the cases that its design reviews raised:
 
