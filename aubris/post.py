@@ -38,6 +38,7 @@ def dnl(where):
     value, index = measure.worst(steps)
     show("max_lsb", abs(value))
     show("worst_step", index + 1)
+    show("step_64_lsb", steps[63])
     show("step_128_lsb", steps[127])
     show("step_129_lsb", steps[128])
     show("inl_lsb", abs(measure.worst(measure.inl(currents))[0]))
