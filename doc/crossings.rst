@@ -9,6 +9,13 @@ the resistors sit at the other end from the transistors. Each block's
 shortest bench was run once at each crossing below, outside CI, and every run
 passed. No block needed a change.
 
+The first runs were made before the pin monitor and the disable input were
+added. ``calsw``, ``loop`` and ``comp``, whose blocks that change touched, and
+``dropout``, the pin monitor's own bench, were then run at every crossing on
+the circuit as it is now. ``top`` keeps the figures of the first runs, in
+which the pin monitor and the disable input did not exist. ``ota``, ``trim``,
+``latch``, ``level`` and ``por`` hold no block that changed.
+
 In every run the sense bank is the drawn layout, extracted with its strap and
 contact network (``build/pex/sense_bank.spice``), wherever the bench holds it
 (``loop``, ``comp`` and ``top``), and every other block is its schematic. The
@@ -84,8 +91,8 @@ core, into ``build/crossings/BENCH/CORNER``. It then prints every figure of
 every run with its CPU time, and the full-scale spread below
 (``python3 -m aubris.crossings build/crossings``, which prints the tables of
 this page with ``--rst``). A run that fails keeps its log and is marked as
-failed with its exit status. The 57 runs took 5198 CPU seconds, of which the
-nine ``top`` runs took 3078 and the six ``comp`` runs 1573.
+failed with its exit status. The 63 runs in the tables below took 6480 CPU
+seconds, of which the nine ``top`` runs took 3078.
 
 Rows at the crossings
 ---------------------
@@ -168,6 +175,15 @@ met at every crossing.
      - 109.0
      - 111.2
      - ``top``
+   * - Peak above code 128 after a 0.2 V pin dropout (LSB)
+     - at most 1
+     - 8e-7
+     - -9e-6
+     - 0.0003
+     - 8e-7
+     - 7e-6
+     - 0.0002
+     - ``dropout``
 
 The blocks hold their own targets at every crossing:
 
@@ -834,26 +850,26 @@ Run: ``signoff sim crossings/crossings.toml calsw --corner NAME``. Netlists: bia
      - ss_cold_rc_low
      - ff_hot_rc_high
    * - ``dbefore``
-     - 2.05e-08
+     - 2.5483e-08
      - -1.9699e-06
      - -1.6467e-05
      - 2.7232e-08
-     - 1.8938e-08
+     - 2.0252e-08
      - -1.0569e-05
    * - ``dafter``
-     - -8.1655e-05
-     - 5.7944e-06
-     - -0.0003654
-     - 1.049e-05
-     - 0.0004449
-     - -0.00098522
+     - -3.3746e-05
+     - -1.5342e-06
+     - -0.00036961
+     - 4.5933e-05
+     - 0.00043197
+     - -0.00096225
    * - ``dlater``
-     - -6.1893e-05
-     - -0.00056408
-     - -0.0070961
-     - 3.297e-05
-     - 0.0004541
-     - -0.0077652
+     - -1.4004e-05
+     - -0.00057141
+     - -0.0071003
+     - 6.8425e-05
+     - 0.00044117
+     - -0.007742
    * - ``cbefore``
      - 1.2
      - 1.2
@@ -865,30 +881,30 @@ Run: ``signoff sim crossings/crossings.toml calsw --corner NAME``. Netlists: bia
      - 1.1945
      - 1.1966
      - 1.196
-     - 1.195
-     - 1.1965
+     - 1.1951
+     - 1.1966
      - 1.1946
    * - ``inject_mv``
-     - -0.081676
-     - 0.0077643
-     - -0.34894
-     - 0.010463
-     - 0.44488
-     - -0.97466
+     - -0.033772
+     - 0.00043577
+     - -0.35314
+     - 0.045905
+     - 0.43195
+     - -0.95168
    * - ``inject_cm_mv``
-     - -5.463
-     - -3.418
-     - -4.01
-     - -4.994
-     - -3.465
-     - -5.38
+     - -5.521
+     - -3.415
+     - -4.016
+     - -4.936
+     - -3.428
+     - -5.429
    * - ``drift_mv``
-     - 0.019762
-     - -0.56988
-     - -6.7307
-     - 0.02248
-     - 0.0091954
-     - -6.78
+     - 0.019743
+     - -0.56987
+     - -6.7306
+     - 0.022492
+     - 0.0092019
+     - -6.7798
    * - ``ron_sense_ohm``
      - 160.79
      - 303.39
@@ -932,11 +948,11 @@ Run: ``signoff sim crossings/crossings.toml calsw --corner NAME``. Netlists: bia
      - 0
      - 0
    * - CPU s
+     - 11
      - 10
-     - 9
-     - 8
-     - 9
      - 10
+     - 10
+     - 13
      - 9
 
 ``por``
@@ -1147,7 +1163,7 @@ Run: ``signoff sim crossings/crossings.toml por --corner NAME``. Netlists: bias,
 ``loop``
 ~~~~~~~~
 
-Run: ``signoff sim crossings/crossings.toml loop --corner NAME``. Netlists: sense_bank extracted; bias, branch_switch, cal_switch, gm_ota, level_down, level_up, por, strongarm, trim_dac schematic.
+Run: ``signoff sim crossings/crossings.toml loop --corner NAME``. Netlists: sense_bank extracted; bias, branch_switch, cal_switch, gm_ota, level_down, level_up, pin_monitor, por, strongarm, trim_dac schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1162,14 +1178,14 @@ Run: ``signoff sim crossings/crossings.toml loop --corner NAME``. Netlists: sens
    * - ``pm1_deg``
      - 76.748
      - 78.137
-     - 78.067
+     - 78.068
      - 76.711
      - 75.357
      - 79.087
    * - ``ugf1_mhz``
      - 2.4846
      - 1.6108
-     - 1.6379
+     - 1.6378
      - 2.4571
      - 2.595
      - 1.5454
@@ -1177,20 +1193,20 @@ Run: ``signoff sim crossings/crossings.toml loop --corner NAME``. Netlists: sens
      - 83.109
      - 84.115
      - 84.098
-     - 83.134
-     - 82.748
+     - 83.135
+     - 82.739
      - 84.342
    * - ``ugf255_mhz``
      - 1.3895
      - 0.84959
-     - 0.86215
+     - 0.86223
      - 1.3751
-     - 1.3605
+     - 1.3623
      - 0.8622
    * - ``pm_deg``
      - 76.748
      - 78.137
-     - 78.067
+     - 78.068
      - 76.711
      - 75.357
      - 79.087
@@ -1203,16 +1219,16 @@ Run: ``signoff sim crossings/crossings.toml loop --corner NAME``. Netlists: sens
      - 0
    * - CPU s
      - 13
-     - 12
-     - 14
      - 13
-     - 15
+     - 23
+     - 13
+     - 13
      - 13
 
 ``comp``
 ~~~~~~~~
 
-Run: ``signoff sim crossings/crossings.toml comp --corner NAME``. Netlists: sense_bank extracted; bias, branch_switch, cal_switch, gm_ota, level_down, level_up, por, strongarm, trim_dac schematic.
+Run: ``signoff sim crossings/crossings.toml comp --corner NAME``. Netlists: sense_bank extracted; bias, branch_switch, cal_switch, gm_ota, level_down, level_up, pin_monitor, por, strongarm, trim_dac schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1250,7 +1266,7 @@ Run: ``signoff sim crossings/crossings.toml comp --corner NAME``. Netlists: sens
      - 5.8268
      - 5.7806
      - 6.1856
-     - 7.2562
+     - 7.2561
      - 5.0737
    * - ``code0_iout_na``
      - 1.4028
@@ -1264,14 +1280,14 @@ Run: ``signoff sim crossings/crossings.toml comp --corner NAME``. Netlists: sens
      - 141.07
      - 141.07
      - 29.04
-     - 23.76
+     - 23.759
      - 146.35
    * - ``dev_pct``
-     - 0.0031189
-     - 0.0019229
+     - 0.0031207
+     - 0.001922
      - 0.0021828
-     - 0.003002
-     - 0.0033281
+     - 0.0030018
+     - 0.0033277
      - 0.0020632
    * - Exit status
      - 0
@@ -1281,12 +1297,91 @@ Run: ``signoff sim crossings/crossings.toml comp --corner NAME``. Netlists: sens
      - 0
      - 0
    * - CPU s
-     - 339
-     - 182
-     - 187
-     - 244
-     - 448
-     - 173
+     - 672
+     - 156
+     - 165
+     - 383
+     - 943
+     - 239
+
+``dropout``
+~~~~~~~~~~~
+
+Run: ``signoff sim crossings/crossings.toml dropout --corner NAME``. Netlists: sense_bank extracted; bias, branch_switch, cal_switch, gm_ota, level_down, level_up, pin_monitor, por, strongarm, trim_dac schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sf_cold
+     - fs_hot
+     - ff_hot_low
+     - ss_cold_high
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - ``i_code_ma``
+     - 6.5726
+     - 6.2063
+     - 6.1578
+     - 6.6235
+     - 7.7549
+     - 5.4138
+   * - ``pin_low_v``
+     - 0.19998
+     - 0.19998
+     - 0.19998
+     - 0.19999
+     - 0.19999
+     - 0.19996
+   * - ``gate_max_v``
+     - 1.1406
+     - 1.1998
+     - 1.0871
+     - 1.2506
+     - 1.2676
+     - 1.0699
+   * - ``monitor_low``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``peak_over_lsb``
+     - 7.8374e-07
+     - -9.395e-06
+     - 0.00027724
+     - 8.2215e-07
+     - 6.7008e-06
+     - 0.00023181
+   * - ``recover_us``
+     - 0.245
+     - 0.545
+     - 0.455
+     - 0.325
+     - 0.285
+     - 0.495
+   * - ``final_error_pct``
+     - 7.6163e-08
+     - -8.2414e-06
+     - 4.5615e-05
+     - 3.9589e-08
+     - 2.6983e-08
+     - 4.5378e-05
+   * - Exit status
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU s
+     - 42
+     - 40
+     - 42
+     - 57
+     - 52
+     - 45
 
 ``top``
 ~~~~~~~
@@ -1536,3 +1631,4 @@ Run: ``signoff sim crossings/crossings.toml top --corner NAME``. Netlists: sense
      - 380
      - 385
      - 303
+
