@@ -464,3 +464,18 @@ Output current wound up after a pin dropout
 :Run: ``dropout``, tt, code 128, pin 0.2 V, extracted bank, once with the
    monitor's output tied low in a copy of the run (131 LSB) and once as
    built (below 0.001 LSB).
+
+Model blind to the currents of the tap switches
+-----------------------------------------------
+
+:Symptom: A first model with the strap network, which took every tap to sit
+   at vsense, gave the 191 to 192 step as +0.001 LSB against -0.103 LSB on
+   transistors.
+:Cause: Each branch's drop from its NMOS source to its tap differs (up to
+   14.5 Ohm for branch 4, mostly the contacts on the source diffusion and
+   li1). The tap switches, about 700 Ohm a unit, then carry currents of
+   their own between the taps, and those currents flow in the bank.
+:Fix: The model solves for the switch currents together with the bank's
+   network.
+:Run: A prototype of the model at tt with the switches left out, then the
+   ``model`` bench at tt (-0.106 LSB at the same step).
