@@ -478,4 +478,5 @@ Model blind to the currents of the tap switches
 :Fix: The model solves for the switch currents together with the bank's
    network.
 :Run: A prototype of the model at tt with the switches left out, then the
-   ``model`` bench at tt (-0.106 LSB at the same step).
+   ``model`` bench at tt (worst step 0.106 LSB, against 0.103 LSB on
+   transistors at 191 to 192).
