@@ -500,6 +500,15 @@ def reduce(network):
     return network
 
 
+def add_conductance(matrix, where, a, b, conductance):
+    """Stamp a conductance between two nodes into a nodal matrix; nodes not in where are ground."""
+    for first, second in ((a, b), (b, a)):
+        if first in where:
+            matrix[where[first], where[first]] += conductance
+            if second in where:
+                matrix[where[first], where[second]] -= conductance
+
+
 def solve(network, branch, r_unit=R_UNIT):
     """Added resistance of one branch alone, split into its collector and vss parts."""
     units = [u for u in network.units if u.branch == branch]
@@ -521,11 +530,7 @@ def solve(network, branch, r_unit=R_UNIT):
     def stamp(a, b, conductance):
         links[a].add(b)
         links[b].add(a)
-        for first, second in ((a, b), (b, a)):
-            if first in where:
-                matrix[where[first], where[first]] += conductance
-                if second in where:
-                    matrix[where[first], where[second]] -= conductance
+        add_conductance(matrix, where, a, b, conductance)
 
     for a, b, value, _ in network.resistors:
         if a in where or b in where:
@@ -578,18 +583,11 @@ def ports(network, r_unit=R_UNIT, branches=range(BRANCHES)):
     where = {n: k for k, n in enumerate(n for n in nodes if n not in ground)}
     matrix = np.zeros((len(where), len(where)))
 
-    def stamp(a, b, conductance):
-        for first, second in ((a, b), (b, a)):
-            if first in where:
-                matrix[where[first], where[first]] += conductance
-                if second in where:
-                    matrix[where[first], where[second]] -= conductance
-
     for a, b, value, _ in network.resistors:
         if network.nets.get(a) in nets or network.nets.get(b) in nets:
-            stamp(a, b, 1.0 / value)
+            add_conductance(matrix, where, a, b, 1.0 / value)
     for unit, resistance in zip(units, resistances):
-        stamp(unit.top, unit.bottom, 1.0 / resistance)
+        add_conductance(matrix, where, unit.top, unit.bottom, 1.0 / resistance)
 
     # Solve for 1 A into each port
     terminals = []
