@@ -195,23 +195,38 @@ def pulses(time, signal, level):
 
 
 def turn_off(time, signal, start, end, level, wait=1e-6):
-    """First time after start from which the signal stays below level until end, and its peak from start + wait to end."""
+    """First time after start from which the signal stays below level until end, and its peak from start + wait to end.
+
+    A signal that never stays below the level gives end, so the time is then a lower bound.
+    """
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
     chosen = np.nonzero((time >= start) & (time <= end))[0]
-    if chosen.size == 0:
+    later = (time >= start + wait) & (time <= end)
+    if chosen.size == 0 or not later.any():
         raise MeasureError(f"no samples between {start:.3g} and {end:.3g} s")
     above = chosen[np.abs(signal[chosen]) >= level]
     if above.size and above[-1] == chosen[-1]:
-        raise MeasureError(f"the signal is still at {signal[chosen[-1]]:.4g} at {time[chosen[-1]]:.3g} s, above {level:.3g}")
-    first = chosen[0] if above.size == 0 else above[-1] + 1
-    later = (time >= start + wait) & (time <= end)
-    if not later.any():
-        raise MeasureError(f"no samples between {start + wait:.3g} and {end:.3g} s")
-    return float(time[first]), float(max(np.abs(signal[later])))
+        off = float(time[chosen[-1]])
+    else:
+        off = float(time[chosen[0] if above.size == 0 else above[-1] + 1])
+    return off, float(max(np.abs(signal[later])))
+
+
+def settling(time, signal, final, tolerance, start, end):
+    """Time after which the signal stays within final +- tolerance, and whether it does so before end.
+
+    A signal still outside at end gives end, so the time is then a lower bound.
+    """
+    try:
+        return settled(time, signal, final, tolerance, start, end), True
+    except MeasureError:
+        if not np.any((np.asarray(time) >= start) & (np.asarray(time) <= end)):
+            raise
+        return float(end), False
 
 
 def recovery(time, signal, reference, start, back, end):
-    """Peak of the signal above the reference between start and end, and its settling within 1 % after back."""
+    """Peak of the signal above the reference between start and end, its settling within 1 % after back, and whether it settled."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
     if time.shape != signal.shape:
         raise MeasureError("the signal has another length than the time")
@@ -221,8 +236,8 @@ def recovery(time, signal, reference, start, back, end):
     if not chosen.any() or not back < end <= time[-1]:
         raise MeasureError(f"the run ends at {time[-1]:.3g} s, before the window {start:.3g} to {end:.3g} s")
     peak = float(max(signal[chosen])) - reference
-    settle = settled(time, signal, reference, 0.01 * reference, back, end) - back
-    return peak, settle
+    settle, done = settling(time, signal, reference, 0.01 * reference, back, end)
+    return peak, settle - back, done
 
 
 def mean_between(time, signal, start, end):

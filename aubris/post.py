@@ -542,7 +542,9 @@ def dropout(where):
     show("monitor_low", float(max(low[dip]) > 0.5 * corner_value("VDD")))
 
     # Peak and settling once the pin starts back
-    peak, settle = measure.recovery(time, sink, before, DROPOUT_RETURN_US * 1e-6, back, end - 0.1e-6)
+    peak, settle, done = measure.recovery(time, sink, before, DROPOUT_RETURN_US * 1e-6, back, end - 0.1e-6)
+    if not done:
+        print("iout did not settle within 1 % before the end of the run", flush=True)
     show("peak_over_lsb", peak / LSB)
     show("recover_us", 1e6 * settle)
     final = measure.mean_between(time, sink, end - 1e-6, end - 0.1e-6)
@@ -580,15 +582,19 @@ def disable(where):
     show("trim_code", code)
 
     # Each pulse, off then back, each window ending at the next event
+    # Both windows are longer than the 10 us allowed, so a current that never
+    # settles reads as the whole window and fails.
     windows = [stop, start]
     off, level, back, over = [], [], [], []
     for (rise, fall), until in zip(pulses, windows):
         off_at, peak_off = measure.turn_off(time, sink, rise, fall, 5e-6)
         off.append(off_at - rise)
         level.append(peak_off)
-        peak, settle = measure.recovery(time, sink, before, fall, fall, until)
+        peak, settle, done = measure.recovery(time, sink, before, fall, fall, until)
         back.append(settle)
         over.append(peak)
+        if not done:
+            print(f"iout did not settle within 1 % in the {1e6 * (until - fall):.3g} us after disable fell", flush=True)
     for k, label in enumerate(["running", "stopped"]):
         print(f"clock {label}: off {1e9 * off[k]:.0f} ns, {1e6 * level[k]:.3g} uA while disabled, "
               f"back in {1e6 * back[k]:.3g} us, peak {over[k] / LSB:.3g} LSB above", flush=True)
@@ -613,7 +619,10 @@ def disable(where):
     show("recal_off_us", 1e6 * (off_at - dropped))
     show("recal_iout_ua", 1e6 * level)
     final = measure.mean_between(time, sink, end - 1.5e-6, end - 0.1e-6)
-    show("recal_settle_us", 1e6 * (measure.settled(time, sink, final, 0.01 * final, released, end - 0.1e-6) - released))
+    settle, done = measure.settling(time, sink, final, 0.01 * abs(final), released, end - 0.1e-6)
+    if not done:
+        print("iout did not settle within 1 % after the calibration on request", flush=True)
+    show("recal_settle_us", 1e6 * (settle - released))
     show("recal_error_pct", 100 * (final - before) / before)
     show("recal_trim_code", trim_code_at(table, high, end))
     show("gate_v", float(np.interp(end, time, gate)))

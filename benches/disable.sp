@@ -48,8 +48,9 @@ Rcode1 code_source code1 200
 Rcode0 code_source code0 200
 
 * Disable, once with the clock running and once with it stopped
-* The post reads both pulses from this source.
-Vdisable disable_source 0 pwl(0 0 34u 0 34.005u {dvdd} 38u {dvdd} 38.005u 0 49u 0 49.005u {dvdd} 51u {dvdd} 51.005u 0)
+* The post reads both pulses from this source. Each is followed by 10.5 us
+* before the next event, more than the 10 us allowed for the return.
+Vdisable disable_source 0 pwl(0 0 34u 0 34.005u {dvdd} 37.5u {dvdd} 37.505u 0 49u 0 49.005u {dvdd} 50.5u {dvdd} 50.505u 0)
 Rdisable disable_source disable 200
 
 * Calibration request, three clocks long, off the clock's edges

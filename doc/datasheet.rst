@@ -304,7 +304,7 @@ View column says what was simulated:
   its schematic (the sign-off prints these rows as schematic, because its
   configuration is of kind models);
 - schematic: the block's schematic alone;
-- model: the Python model over 2000 seeded samples, with parameters from block
+- model: the Python model over 10,000 seeded samples, with parameters from block
   simulations at the same corner and the bank extracted;
 - logic: the Icarus bench or the routed flow of the calibration logic.
 
@@ -757,11 +757,11 @@ extracted bank.
      - -0.0523
 
 With mismatch, the spread of the two steps around code 128 follows from the
-unit resistors (0.61 % each at tt, the model's ``unit_sigma_pct``). The model's sigma
-comes from 10,000 samples, and the ``dnl`` bench prints the same steps for
-each of its 8 samples (``step_128_lsb`` and ``step_129_lsb``). The 8 samples
-bound the sigma only loosely, to about 0.04 to 0.12 LSB for the 127 to 128
-step at 95 % confidence.
+unit resistors (0.61 % each at tt, the model's ``unit_sigma_pct``). The model's
+sigma comes from 10,000 samples. The ``dnl`` bench prints the same steps for
+each of its 8 samples (``step_128_lsb`` and ``step_129_lsb``), which bound the
+sigma only loosely (about 0.07 to 0.21 LSB for the 127 to 128 step at 95 %
+confidence). Both columns come from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -772,12 +772,82 @@ step at 95 % confidence.
      - Transistor samples, lowest and highest
    * - 127 to 128
      - 0.098
-     - 0.059
-     - -0.087, 0.063
+     - 0.104
+     - -0.268, 0.026
    * - 128 to 129
      - 0.0072
-     - 0.0052
-     - -0.0097, 0.0059
+     - 0.0087
+     - -0.0160, 0.0095
+
+Model yield and noise
+---------------------
+
+The model runs 10,000 seeded samples at each corner, with its parameters from
+block simulations at that corner and the bank's strap network read from the
+drawn layout. Every sample meets every row that the model computes, so the
+yield is 100 % at each corner (CI run, bench ``model``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Yield of the residual offset (0.6 mV), the DNL (0.8 LSB), both stretch
+       rows, and all together (%)
+     - 100
+     - 100
+     - 100
+   * - Samples whose offset is outside the trim range (%)
+     - 0
+     - 0
+     - 0
+   * - Worst residual offset (mV)
+     - 0.232
+     - 0.218
+     - 0.241
+   * - Worst INL (LSB)
+     - 0.280
+     - 0.279
+     - 0.288
+   * - Worst DNL (LSB)
+     - 0.405
+     - 0.394
+     - 0.424
+
+The model's noise density at code 255 is set against the noise bench's deck,
+which the model runs on the same netlists. Both are estimates from
+``.noise``, because ngspice has no periodic noise analysis (CI run, bench
+``model``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code 255, model / ``.noise``
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Density at 1 kHz (pA/rtHz)
+     - 4524 / 4527
+     - 3829 / 3832
+     - 5404 / 5407
+   * - Density at 100 kHz (pA/rtHz)
+     - 1889 / 1894
+     - 1447 / 1453
+     - 2418 / 2423
+   * - Density at 1 MHz (pA/rtHz)
+     - 1421 / 1425
+     - 1168 / 1174
+     - 1677 / 1682
+   * - 1 kHz to 10 MHz (uA rms)
+     - 2.450 / 2.461
+     - 2.071 / 2.086
+     - 2.882 / 2.892
+   * - Worst difference (%)
+     - -0.45
+     - -0.74
+     - -0.33
 
 What is not verified
 --------------------

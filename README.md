@@ -33,23 +33,23 @@ Every figure below comes from the full `signoff run` of CI in a clean clone, wit
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Residual offset after trim (12 samples) | at most 0.6 mV | 0.161 | 0.134 | 0.165 | cal |
-| Worst DNL over all codes at 1.5 V (8 samples) | at most 0.8 LSB | 0.200 | 0.212 | 0.204 | dnl |
+| Residual offset after trim (12 samples) | at most 0.6 mV | 0.160 | 0.134 | 0.168 | cal |
+| Worst DNL over all codes at 1.5 V (8 samples) | at most 0.8 LSB | 0.268 | 0.269 | 0.274 | dnl |
 | Worst DNL, sense bank extracted (8 samples, analog configuration) | at most 0.8 LSB | 0.200 | | | dnl |
 | Full-scale current, whole circuit | 12.6225 to 12.8775 mA | 12.780 | | | top |
 | Full-scale error against 255 x Vref / R_unit | within 1 % | 0.081 | 0.087 | 0.071 | top |
 | Power-up to calibrated code-128 current | at most 30 us | 18.19 | 18.18 | 18.20 | top |
-| AVDD quiescent current | at most 300 uA | 110.3 | | | top |
+| AVDD quiescent current | at most 300 uA | 114.4 | | | top |
 | Compliance, 0.7 to 5.0 V at code 255 | at most 1 % | 0.0024 | 0.0024 | 0.0027 | comp |
 | Phase margin, worst of codes 1 and 255 | at least 45 deg | 77.4 | 78.2 | 76.7 | loop |
 | Output noise at code 255, 1 kHz to 10 MHz (estimate from .noise) | at most 15 uA rms | 2.46 | 2.09 | 2.89 | noise |
 | Rising reset threshold | 2.55 to 2.85 V | 2.721 | 2.717 | 2.723 | por |
 | Reset hysteresis | at least 50 mV | 120.0 | 120.6 | 114.8 | por |
-| Model full scale against transistors at trim code 16 | within 0.5 % | 0.026 | 0.017 | 0.039 | model |
+| Model full scale against transistors at trim code 16 | within 0.5 % | 0.025 | 0.017 | 0.038 | model |
 | Logic bench failures | 0 | 0 | | | sar_rtl |
-| Logic routed with the stock flow: violations, worst setup and hold slack at slow and fast with a 5 % derate | 0, 0 ns, 0 ns | 0, 397 ns, 0.134 ns | | | sar_flow |
+| Logic routed with the stock flow: violations, worst setup and hold slack at slow and fast with a 5 % derate | 0, 0 ns, 0 ns | 0, 397 ns, 0.144 ns | | | sar_flow |
 
-The Python model (bench `model`) takes its parameters from block simulations at the same corner, the bank extracted, and runs 10,000 seeded samples. It reads the drawn bank (build/gds/sense_bank.gds) and builds the same strap and contact network as `aubris/straps.py` does for the extraction, so every unit weighs in its branch as its place in the network makes it, the branches share the vss strap, and the tap switches' currents flow in the bank. The model stops with an error if the GDS is missing. The figures below are from `signoff sim signoff/aubris.toml model` at each corner, outside a full sign-off run.
+The Python model (bench `model`) takes its parameters from block simulations at the same corner, the bank extracted, and runs 10,000 seeded samples. It reads the drawn bank (build/gds/sense_bank.gds) and builds the same strap and contact network as `aubris/straps.py` does for the extraction, so every unit weighs in its branch as its place in the network makes it, the branches share the vss strap, and the tap switches' currents flow in the bank. The model stops with an error if the GDS is missing. The figures below are from the model runs of the same CI run, except the CPU time, which is from `signoff sim signoff/aubris.toml model` at each corner.
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -66,20 +66,28 @@ The project adds rows of its own for the cases that its design reviews raised:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| 128 to 129 step change with a 3 mV shift on the LSB NMOS | within 0.1 LSB | 0.0032 | 0.0043 | 0.0027 | r1 |
+| 128 to 129 step change with a 3 mV shift on the LSB NMOS | within 0.1 LSB | 0.0033 | 0.0043 | 0.0027 | r1 |
 | Switch noise estimate against 4kT/R, through the series wire | within 2 % | -0.28 | -0.49 | 0.06 | noise_ka |
 | The same, through the switch's own drain resistance | within 2 % | -0.27 | -0.25 | -0.29 | noise_ka |
-| iout while DVDD is absent after AVDD | at most 5 uA | 0.020 | 0.024 | 0.047 | order |
+| iout while DVDD is absent after AVDD | at most 5 uA | 0.021 | 0.024 | 0.047 | order |
 | Code-128 current after DVDD comes up last | within 1 % | 0.050 | 0.052 | 0.037 | order |
 | Recalibration after a DVDD dropout | 1 | 1 | 1 | 1 | order |
-| Code-128 current after a power-up at code 0 | within 1 % | 0.050 | 0.052 | 0.036 | code0 |
-| Overshoot of the 0 to 128 step after a power-up at code 0 | at most 1 LSB | 4e-7 | 7e-7 | 2e-6 | code0 |
-| Residual at 85 C with the code found at -40 C (4 samples) | at most 0.6 mV | 0.137 | 0.141 | 0.182 | drift |
-| Latch threshold in calibration, referred to the input | within 50 uV | 4.7 | 15.1 | -16.5 | latch_cal |
-| Largest iout before power_good, references on from the start or following AVDD | at most 5 uA | 1.63 | 0.55 | 0.96 | ramp |
+| Code-128 current after a power-up at code 0 | within 1 % | 0.049 | 0.052 | 0.036 | code0 |
+| Overshoot of the 0 to 128 step after a power-up at code 0 | at most 1 LSB | 4e-7 | 6e-7 | 2e-6 | code0 |
+| Residual at 85 C with the code found at -40 C (4 samples) | at most 0.6 mV | 0.137 | 0.142 | 0.181 | drift |
+| Latch threshold in calibration, referred to the input | within 50 uV | 4.7 | 15.7 | -16.4 | latch_cal |
+| Largest iout before power_good, references on from the start or following AVDD | at most 5 uA | 1.38 | 0.55 | 0.74 | ramp |
 | Code-128 current with vref_por or ibias 20 us after AVDD | within 1 % | 0.050 | 0.052 | 0.037 | late_ref |
 | Model 63 to 64 and 127 to 128 steps without mismatch against the core on transistors with the extracted bank (worst difference) | within 0.05 LSB | -0.0007 | -0.0009 | 0.0032 | model |
-| Model output noise at code 255 against the noise bench's deck, worst of 1 kHz, 100 kHz and 1 MHz and the rms (both estimates from .noise) | within 10 % | -0.46 | -0.75 | -0.34 | model |
+| Model output noise at code 255 against the noise bench's deck, worst of 1 kHz, 100 kHz and 1 MHz and the rms (both estimates from .noise) | within 10 % | -0.45 | -0.74 | -0.33 | model |
+| Peak above the code's current after a 5 us pin dropout to 0 V or 0.2 V, codes 128 and 255 | at most 1 LSB | 6e-7 | 4e-6 | 0.0006 | dropout |
+| Disable to iout below 5 uA, clock running or stopped, code 255 | at most 1 us | 0.044 | 0.043 | 0.048 | disable |
+| iout while disabled, from 1 us after disable | at most 5 uA | 0.0014 | 0.0006 | 0.042 | disable |
+| Disable falling to within 1 % of the code-255 current | at most 10 us | 1.52 | 1.48 | 1.58 | disable |
+| Peak above the code-255 current after disable falls | at most 1 LSB | -0.0004 | -0.0004 | -0.0007 | disable |
+| Trim code kept, ready high and no calibration through both disable pulses | 1 | 1 | 1 | 1 | disable |
+| iout during a calibration on request | at most 5 uA | 3.12 | 2.85 | 2.98 | disable |
+| Code-255 current after a calibration on request, against before it | within 1 % | 3e-5 | 2e-5 | 2e-5 | disable |
 
 `signoff run signoff/aubris.toml` ends with SIGNOFF PASS in CI (28 of 28 rows, 3 of 3 planted faults). `signoff run signoff/sense_bank.toml` ends with SIGNOFF PASS (DRC, LVS, extraction, the extracted DNL row and the planted layout fault) in a run of the working tree after its bench was changed to bring the other blocks' schematics itself, because the analog configuration lists the drawn bank alone. The extracted DNL row above is from that run. The drawn bank is DRC-clean in the kit's KLayout deck and in Magic's full rules, and LVS matches. The block benches and `top` were also run once at the crossings of the corners (slow and cold at high supply, fast and hot at low supply, and the passives against the transistors), outside CI, with the drawn bank extracted. Every run passed, and the figures are in [doc/crossings.rst](doc/crossings.rst). One CI run took about 73 minutes on 8 cores (the whole-circuit sign-off's spec check alone 60 minutes), far above the 30 minutes aimed at, because every transient bench now simulates 255 NMOS fingers, 255 units and 1774 strap resistors of the extracted bank. The sign-off's own tables of the last run are left in build/signoff/NAME/spec/table.md.
 
