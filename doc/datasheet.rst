@@ -247,17 +247,22 @@ above full scale in about 0.2 ns.
      - ss_cold
      - ff_hot
    * - 255 to 0, peak (mA)
-     - 13.97
-     - 12.63
-     - 15.69
+     - 14.11
+     - 12.84
+     - 15.85
    * - 255 to 0, above the full scale (LSB)
-     - 23.9
-     - 20.0
-     - 25.8
+     - 26.7
+     - 24.2
+     - 28.9
    * - 128 to 0, above code 128 (LSB)
-     - 2.6
-     - 1.0
-     - 3.2
+     - 4.3
+     - 3.8
+     - 4.5
+
+The figures are from the CI run. Before the pin monitor and the disable
+input were added, the 255 to 0 peak was 13.97, 12.63 and 15.69 mA. That
+change put two more gates in the path from zero to the vgate clamp, which
+may explain the rise of 1 to 4 LSB, but no run has isolated the cause.
 
 A step up first drives the pin the other way. In the tt run of ``top`` (Figure
 1, read from its waveform) the current reversed for about a nanosecond by up to
@@ -323,41 +328,41 @@ Mismatch rows give the worst of their samples.
      - Run
    * - Residual offset after trim, 12 samples (mV)
      - at most 0.6
-     - 0.161
+     - 0.160
      - 0.134
-     - 0.165
+     - 0.168
      - extracted
      - ``cal``
      - CI
    * - Residual offset, stretch (mV)
      - at most 0.3
-     - 0.203
-     - 0.203
-     - 0.217
+     - 0.232
+     - 0.218
+     - 0.241
      - model
      - ``model``
      - CI
    * - Worst DNL over all codes at 1.5 V, 8 samples (LSB)
      - at most 0.8
-     - 0.200
-     - 0.212
-     - 0.204
+     - 0.268
+     - 0.269
+     - 0.274
      - extracted
      - ``dnl``
      - CI
    * - Worst DNL, the drawn bank's own configuration, 8 samples (LSB)
      - at most 0.8
-     - 0.200
+     - 0.268
      -
      -
      - extracted
      - ``dnl``
-     - working tree
+     - CI
    * - Worst INL, stretch (LSB)
      - at most 1
-     - 0.211
-     - 0.210
-     - 0.212
+     - 0.280
+     - 0.279
+     - 0.288
      - model
      - ``model``
      - CI
@@ -403,9 +408,9 @@ Mismatch rows give the worst of their samples.
      - CI
    * - AVDD quiescent current (uA)
      - at most 300 at tt
-     - 110.3
-     - 105.2
-     - 115.4
+     - 114.4
+     - 108.5
+     - 120.0
      - extracted
      - ``top``
      - CI
@@ -435,9 +440,9 @@ Mismatch rows give the worst of their samples.
      - CI
    * - Model full scale against transistors at trim code 16 (%)
      - within 0.5
-     - 0.026
+     - 0.025
      - 0.017
-     - 0.039
+     - 0.038
      - model
      - ``model``
      - CI
@@ -477,13 +482,13 @@ Mismatch rows give the worst of their samples.
 The full-scale current and the quiescent current are held at tt only. The
 full-scale current follows the sheet resistance of res_high_po, so its error
 against the corner's own unit resistor is the row held at every corner. The
-worst DNL of the drawn bank's own configuration (``signoff run
-signoff/sense_bank.toml``) comes from a run of the working tree after its bench
-was changed to bring the other blocks' schematics itself. The logic rows have
-no process corner, and the flow times its own slow and fast corners.
+worst DNL of the drawn bank's own configuration comes from ``signoff run
+signoff/sense_bank.toml`` in the same CI run. The logic rows have no process
+corner, and the flow times its own slow and fast corners.
 
 The project adds rows of its own for the cases that its design reviews raised.
-All are extracted views from the CI run.
+All come from the CI run, and all are extracted views except the two model
+rows.
 
 .. list-table:: The project's own rows
    :header-rows: 1
@@ -496,7 +501,7 @@ All are extracted views from the CI run.
      - Bench
    * - 128 to 129 step change with a 3 mV shift on the LSB NMOS (LSB)
      - within 0.1
-     - 0.0032
+     - 0.0033
      - 0.0043
      - 0.0027
      - ``r1``
@@ -514,7 +519,7 @@ All are extracted views from the CI run.
      - ``noise_ka``
    * - iout while DVDD is absent after AVDD (uA)
      - at most 5
-     - 0.020
+     - 0.021
      - 0.024
      - 0.047
      - ``order``
@@ -532,40 +537,100 @@ All are extracted views from the CI run.
      - ``order``
    * - Code-128 current after a power-up at code 0 (%)
      - within 1
-     - 0.050
+     - 0.049
      - 0.052
      - 0.036
      - ``code0``
    * - Overshoot of the 0 to 128 step after a power-up at code 0 (LSB)
      - at most 1
      - 4e-7
-     - 7e-7
+     - 6e-7
      - 2e-6
      - ``code0``
    * - Residual at 85 C with the code found at -40 C, 4 samples (mV)
      - at most 0.6
      - 0.137
-     - 0.141
-     - 0.182
+     - 0.142
+     - 0.181
      - ``drift``
    * - Latch threshold in calibration, referred to the input (uV)
      - within 50
      - 4.7
-     - 15.1
-     - -16.5
+     - 15.7
+     - -16.4
      - ``latch_cal``
    * - Largest iout before power_good, either order (uA)
      - at most 5
-     - 1.63
+     - 1.38
      - 0.55
-     - 0.96
+     - 0.74
      - ``ramp``
    * - Code-128 current with ``vref_por`` or ``ibias`` 20 us late (%)
      - within 1
      - 0.050
      - 0.052
-     - 0.037
+     - 0.036
      - ``late_ref``
+   * - Model 63 to 64 and 127 to 128 steps against the core on transistors, no mismatch (LSB)
+     - within 0.05
+     - -0.0007
+     - -0.0009
+     - 0.0032
+     - ``model``
+   * - Model noise at code 255 against ``.noise``, worst of three densities and the rms (%)
+     - within 10
+     - -0.45
+     - -0.74
+     - -0.33
+     - ``model``
+   * - Peak above the code's current after a 5 us pin dropout to 0 V or 0.2 V, codes 128 and 255 (LSB)
+     - at most 1
+     - 6e-7
+     - 4e-6
+     - 0.0006
+     - ``dropout``
+   * - Disable to iout below 5 uA, code 255, clock running or stopped (us)
+     - at most 1
+     - 0.044
+     - 0.043
+     - 0.048
+     - ``disable``
+   * - iout while disabled, from 1 us after disable rises (uA)
+     - at most 5
+     - 0.0014
+     - 0.0006
+     - 0.042
+     - ``disable``
+   * - Disable falling to within 1 % of the code-255 current (us)
+     - at most 10
+     - 1.52
+     - 1.48
+     - 1.58
+     - ``disable``
+   * - Peak above the code-255 current after disable falls (LSB)
+     - at most 1
+     - -0.0004
+     - -0.0004
+     - -0.0007
+     - ``disable``
+   * - Trim code kept, ready high and no calibration through both pulses
+     - 1
+     - 1
+     - 1
+     - 1
+     - ``disable``
+   * - iout during a calibration on request (uA)
+     - at most 5
+     - 3.12
+     - 2.85
+     - 2.98
+     - ``disable``
+   * - Code-255 current after a calibration on request, against before it (%)
+     - within 1
+     - 3e-5
+     - 2e-5
+     - 2e-5
+     - ``disable``
 
 Full scale at the resistor corners
 ----------------------------------
@@ -612,9 +677,11 @@ about tt, while the error stays within 0.14 %.
 Curves
 ------
 
-The curves are drawn by ``make plots`` from ``signoff sim`` runs of the working
-tree (one run per bench and corner, in ``build/sim``), not from the CI run.
-Their figures agree with the CI run's where both exist.
+``make plots`` draws the curves from ``signoff sim`` runs in ``build/sim``.
+The PNGs in this folder were drawn by ``python3 -m aubris.plots`` from the run
+folders of the CI run (``build/signoff/aubris`` in its clone), except the run
+without mismatch in Figure 2, which is a ``signoff sim`` run of the present
+circuit at tt (``--samples 0``).
 
 .. figure:: power_up.png
    :alt: AVDD, power_good, ready, trim code and iout against time
@@ -637,8 +704,9 @@ Their figures agree with the CI run's where both exist.
    Without mismatch the steps stand out every 16 codes in the upper half, up
    where bit 4 turns on (0.098 LSB at 143 to 144) and down where it carries
    into bit 5 or 6 (-0.103 LSB at 191 to 192), so the INL is a sawtooth of
-   period 32 with 0.072 LSB at its worst. The samples keep that pattern, and
-   their worst steps (0.092 to 0.200 LSB) fall on the same steps.
+   period 32 with 0.072 LSB at its worst. The samples keep that pattern. Their
+   worst steps (0.074 to 0.268 LSB) fall on the steps into codes 32, 128, 144,
+   160 and 192, the worst at 127 to 128.
 
 .. figure:: compliance.png
    :alt: iout against the pin voltage at code 255 at three corners
@@ -861,8 +929,6 @@ What is not verified
 - Only the sense bank is drawn. Every other block is simulated as its
   schematic with estimated wire loads, and the whole circuit has no layout.
 - A ``vref`` that arrives after the calibration was not simulated.
-- The DNL row of the drawn bank's own configuration was run from the working
-  tree, not in CI.
 - The noise figures are estimates from ``.noise``. ngspice has no periodic
   noise analysis, and its devices are silent in transient.
 - No row measures the reverse current at a step up or the pin current during

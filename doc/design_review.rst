@@ -41,9 +41,9 @@ block, find the rows that cover it and rerun their benches.
      - ``r1``, a known-answer run with the LSB NMOS threshold shifted by 3 mV
        (limit 0.1 LSB on the 128 to 129 step). ``dnl`` with 8 samples at
        every corner.
-     - Extracted bank: ``r1`` moves the step by 0.0032 LSB at tt, 0.0043 at
-       ss_cold and 0.0027 at ff_hot. ``dnl`` with 8 samples: worst 0.200 LSB
-       at tt, 0.212 at ss_cold and 0.204 at ff_hot. Schematic bank, nominal:
+     - Extracted bank: ``r1`` moves the step by 0.0033 LSB at tt, 0.0043 at
+       ss_cold and 0.0027 at ff_hot. ``dnl`` with 8 samples: worst 0.268 LSB
+       at tt, 0.269 at ss_cold and 0.274 at ff_hot. Schematic bank, nominal:
        largest DNL 5.6e-5 LSB at tt; extracted bank, nominal: 0.103 LSB,
        from the strap network.
    * - R2
@@ -75,7 +75,7 @@ block, find the rows that cover it and rerun their benches.
        corner. ``cal`` with 12 samples at every corner.
      - ``sar_rtl``: 18303 checks, 0 failures. ``trim``: LSB 0.321 mV at tt,
        0.313 mV at ss_cold and 0.327 mV at ff_hot, moving 1.4 to 2.0 % from
-       -40 to 85 °C. ``cal``, 12 samples, extracted bank: worst residual 0.161 mV at tt, 0.134 mV at ss_cold and 0.165 mV at ff_hot.
+       -40 to 85 °C. ``cal``, 12 samples, extracted bank: worst residual 0.160 mV at tt, 0.134 mV at ss_cold and 0.168 mV at ff_hot.
    * - R4
      - serious
      - At code 0 no tap is joined, vsense drifts low on leakage and vgate with
@@ -106,8 +106,8 @@ block, find the rows that cover it and rerun their benches.
      - The resistor term is recomputed with the heads for a unit of w 1.41 µm
        and l 11.8 µm.
      - ``dnl`` with mismatch.
-     - ``dnl``, 8 samples, extracted bank: worst 0.200 LSB at tt, 0.212 LSB
-       at ss_cold and 0.204 LSB at ff_hot, against 0.8 LSB.
+     - ``dnl``, 8 samples, extracted bank: worst 0.268 LSB at tt, 0.269 LSB
+       at ss_cold and 0.274 LSB at ff_hot, against 0.8 LSB.
    * - R7
      - moderate
      - At code 255 the noise bench holds 17 fully-on nfet_g5v0d10v5 switches.
@@ -163,8 +163,8 @@ block, find the rows that cover it and rerun their benches.
        30 mΩ, -0.073 LSB at code 128. Every lower branch is within its scaled
        budget (table in the datasheet). The strap tests of
        ``tests/test_straps.py`` pass. ``dnl_extracted`` (8 samples, tt):
-       worst 0.200 LSB. ``dnl`` on the extracted bank, 8 samples: 0.200,
-       0.212 and 0.204 LSB at tt, ss_cold and ff_hot.
+       worst 0.268 LSB. ``dnl`` on the extracted bank, 8 samples: 0.268,
+       0.269 and 0.274 LSB at tt, ss_cold and ff_hot.
    * - S1
      - serious, held
      - If DVDD rises after AVDD, the logic is never reset and the laser
@@ -228,9 +228,9 @@ block, find the rows that cover it and rerun their benches.
        which the pin then refills: the pin dips by 27 mV and the source
        delivers 0.095 pC above full scale in about 0.2 ns (schematic, tt).
      - ``top`` at every corner.
-     - ``top``, extracted bank: the 255 to 0 step peaks at 13.97 mA at tt
-       (24 LSB above full scale), 12.63 mA at ss_cold and 15.69 mA at
-       ff_hot, and each 128 to 0 step 2.6, 1.0 and 3.2 LSB above code 128.
+     - ``top``, extracted bank: the 255 to 0 step peaks at 14.11 mA at tt
+       (27 LSB above full scale), 12.84 mA at ss_cold and 15.85 mA at
+       ff_hot, and each 128 to 0 step 4.3, 3.8 and 4.5 LSB above code 128.
        Up-steps overshoot by less than 3e-5 LSB.
    * - P3
      - moderate

@@ -35,7 +35,7 @@ Every figure below comes from the full `signoff run` of CI in a clean clone, wit
 |---|---|---|---|---|---|
 | Residual offset after trim (12 samples) | at most 0.6 mV | 0.160 | 0.134 | 0.168 | cal |
 | Worst DNL over all codes at 1.5 V (8 samples) | at most 0.8 LSB | 0.268 | 0.269 | 0.274 | dnl |
-| Worst DNL, sense bank extracted (8 samples, analog configuration) | at most 0.8 LSB | 0.200 | | | dnl |
+| Worst DNL, sense bank extracted (8 samples, analog configuration) | at most 0.8 LSB | 0.268 | | | dnl |
 | Full-scale current, whole circuit | 12.6225 to 12.8775 mA | 12.780 | | | top |
 | Full-scale error against 255 x Vref / R_unit | within 1 % | 0.081 | 0.087 | 0.071 | top |
 | Power-up to calibrated code-128 current | at most 30 us | 18.19 | 18.18 | 18.20 | top |
@@ -77,7 +77,7 @@ The project adds rows of its own for the cases that its design reviews raised:
 | Residual at 85 C with the code found at -40 C (4 samples) | at most 0.6 mV | 0.137 | 0.142 | 0.181 | drift |
 | Latch threshold in calibration, referred to the input | within 50 uV | 4.7 | 15.7 | -16.4 | latch_cal |
 | Largest iout before power_good, references on from the start or following AVDD | at most 5 uA | 1.38 | 0.55 | 0.74 | ramp |
-| Code-128 current with vref_por or ibias 20 us after AVDD | within 1 % | 0.050 | 0.052 | 0.037 | late_ref |
+| Code-128 current with vref_por or ibias 20 us after AVDD | within 1 % | 0.050 | 0.052 | 0.036 | late_ref |
 | Model 63 to 64 and 127 to 128 steps without mismatch against the core on transistors with the extracted bank (worst difference) | within 0.05 LSB | -0.0007 | -0.0009 | 0.0032 | model |
 | Model output noise at code 255 against the noise bench's deck, worst of 1 kHz, 100 kHz and 1 MHz and the rms (both estimates from .noise) | within 10 % | -0.45 | -0.74 | -0.33 | model |
 | Peak above the code's current after a 5 us pin dropout to 0 V or 0.2 V, codes 128 and 255 | at most 1 LSB | 6e-7 | 4e-6 | 0.0006 | dropout |
@@ -89,7 +89,7 @@ The project adds rows of its own for the cases that its design reviews raised:
 | iout during a calibration on request | at most 5 uA | 3.12 | 2.85 | 2.98 | disable |
 | Code-255 current after a calibration on request, against before it | within 1 % | 3e-5 | 2e-5 | 2e-5 | disable |
 
-`signoff run signoff/aubris.toml` ends with SIGNOFF PASS in CI (28 of 28 rows, 3 of 3 planted faults). `signoff run signoff/sense_bank.toml` ends with SIGNOFF PASS (DRC, LVS, extraction, the extracted DNL row and the planted layout fault) in a run of the working tree after its bench was changed to bring the other blocks' schematics itself, because the analog configuration lists the drawn bank alone. The extracted DNL row above is from that run. The drawn bank is DRC-clean in the kit's KLayout deck and in Magic's full rules, and LVS matches. The block benches and `top` were also run once at the crossings of the corners (slow and cold at high supply, fast and hot at low supply, and the passives against the transistors), outside CI, with the drawn bank extracted. Every run passed, and the figures are in [doc/crossings.rst](doc/crossings.rst). One CI run took about 73 minutes on 8 cores (the whole-circuit sign-off's spec check alone 60 minutes), far above the 30 minutes aimed at, because every transient bench now simulates 255 NMOS fingers, 255 units and 1774 strap resistors of the extracted bank. The sign-off's own tables of the last run are left in build/signoff/NAME/spec/table.md.
+`signoff run signoff/aubris.toml` ends with SIGNOFF PASS in CI (38 of 38 rows, 4 of 4 planted faults), and so does `signoff run signoff/sense_bank.toml` (DRC, LVS, extraction, the extracted DNL row and the planted layout fault). The drawn bank is DRC-clean in the kit's KLayout deck and in Magic's full rules, and LVS matches. The worst DNL rose from 0.200 LSB in the previous CI run to 0.268 LSB at tt when the pin monitor and the disable gate were added. Every sample's figures changed while the nominal DNL stayed at 0.103 LSB, which points to a new draw of the mismatch rather than a change of the bank, but no run has separated the two. The block benches, `dropout` and `top` were also run once at the crossings of the corners (slow and cold at high supply, fast and hot at low supply, and the passives against the transistors), outside CI, with the drawn bank extracted. Every run passed, and the figures are in [doc/crossings.rst](doc/crossings.rst). The last CI run (.ci/run in a clean clone with nothing beside it and an empty HOME) took 78 minutes of wall time and 468 CPU-minutes on 8 cores, far above the 30 minutes aimed at. The largest shares are the residual-offset and DNL mismatch runs (about 117 and 86 minutes of run time under load), because every transient bench simulates the extracted bank's 255 NMOS fingers, 255 units and 1774 strap resistors. On a 2-core machine this CI would take about four hours. The sign-off's own tables of the last run are left in build/signoff/NAME/spec/table.md.
 
 ## Pins
 
