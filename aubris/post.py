@@ -118,25 +118,20 @@ def top(where):
         show(f"overshoot{k}_{previous}_to_{code}_lsb", (peak - max(settled_levels[k - 1], settled_levels[k])) / LSB)
 
 
-def trim_code(table, high):
-    """The trim code that the logic drives at the end of the run."""
+def trim_code(table, high, when=None):
+    """The trim code that the logic drives at a given time, by default at the end of the run."""
     bits = ["trim4", "trim3", "trim2", "trim1", "trim0"]
     missing = [name for name in bits if name not in table]
     if missing:
         raise measure.MeasureError(f"no column {missing[0]}")
-    return sum(int(table[name][0][-1] > high) << (4 - k) for k, name in enumerate(bits))
-
-
-def trim_code_at(table, high, when):
-    """The trim code that the logic drives at a given time."""
-    bits = ["trim4", "trim3", "trim2", "trim1", "trim0"]
-    missing = [name for name in bits if name not in table]
-    if missing:
-        raise measure.MeasureError(f"no column {missing[0]}")
-    time = table["time"][0]
-    if not time[0] <= when <= time[-1]:
-        raise measure.MeasureError(f"{when:.3g} s is outside the run")
-    return sum(int(np.interp(when, time, table[name][0]) > high) << (4 - k) for k, name in enumerate(bits))
+    if when is None:
+        levels = [table[name][0][-1] for name in bits]
+    else:
+        time = table["time"][0]
+        if not time[0] <= when <= time[-1]:
+            raise measure.MeasureError(f"{when:.3g} s is outside the run")
+        levels = [np.interp(when, time, table[name][0]) for name in bits]
+    return sum(int(level > high) << (4 - k) for k, level in enumerate(levels))
 
 
 def cal(where):
@@ -578,7 +573,7 @@ def disable(where):
     # Full-scale current before the first pulse, and the trim code that it ran with
     before = measure.mean_between(time, sink, pulses[0][0] - 1e-6, pulses[0][0] - 0.1e-6)
     show("i255_ma", 1e3 * before)
-    code = trim_code_at(table, high, pulses[0][0])
+    code = trim_code(table, high, pulses[0][0])
     show("trim_code", code)
 
     # Each pulse, off then back, each window ending at the next event
@@ -605,7 +600,7 @@ def disable(where):
 
     # Trim, ready and cal untouched by either pulse
     span = (time >= pulses[0][0] - 1e-6) & (time <= start)
-    kept = (trim_code_at(table, high, start) == code and min(ready[span]) > high and max(cal[span]) < high)
+    kept = (trim_code(table, high, start) == code and min(ready[span]) > high and max(cal[span]) < high)
     show("kept", float(kept))
 
     # Calibration on request
@@ -624,7 +619,7 @@ def disable(where):
         print("iout did not settle within 1 % after the calibration on request", flush=True)
     show("recal_settle_us", 1e6 * (settle - released))
     show("recal_error_pct", 100 * (final - before) / before)
-    show("recal_trim_code", trim_code_at(table, high, end))
+    show("recal_trim_code", trim_code(table, high, end))
     show("gate_v", float(np.interp(end, time, gate)))
 
 
