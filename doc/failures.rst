@@ -480,3 +480,21 @@ Model blind to the currents of the tap switches
 :Run: A prototype of the model at tt with the switches left out, then the
    ``model`` bench at tt (worst step 0.106 LSB, against 0.103 LSB on
    transistors at 191 to 192).
+
+Disable fault lost its figures
+------------------------------
+
+:Symptom: In a CI run the planted fault ``disable_shifter_swapped`` was not
+   caught. The sign-off found no value of ``disable_return``, because the
+   ``disable`` post step stopped with "the signal is still at 0.01278" on the
+   faulty waveform.
+:Cause: The turn-off and settling measurements raised an error when the
+   current never fell or never settled, so a circuit that failed gave no
+   figure instead of a failing one.
+:Fix: Both measurements return their whole window in that case, a lower
+   bound that fails the row, and each disable pulse is followed by 10.5 us, more
+   than the 10 us allowed. The fault names ``disable_off``, which reads 4 us
+   with the patch.
+:Run: ``.ci/run`` in a clean clone, the faults check of
+   ``signoff/aubris.toml``; the post step rerun on a copy of the faulty
+   ``disable`` run at tt.
