@@ -293,7 +293,7 @@ search of the power-up (18 us at 2 MHz) with ``iout`` off and ``ready`` low.
 ``vref_por`` (0.6 V), so a dip of the laser's supply ends with a clean return
 from zero instead of a current peak. A dip that stays between 0.6 V and 0.7 V
 is not caught and overshoots on its return (15.9 LSB at code 255 for 0.65 V,
-tt, bench ``dropout``, run outside the sign-off). The monitor draws 2 uA from
+tt, bench ``dropout``, extracted bank, run outside the sign-off). The monitor draws 2 uA from
 ``vref_por`` and about 4 uA from AVDD. ``output_control.rst`` describes all
 three, and the rows are in the table of the project's own rows below.
 
