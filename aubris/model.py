@@ -246,13 +246,14 @@ Riout iout_source iout 1
 Vgate gate_source 0 1.1
 Rgate gate_source gate 10
 
-* Cascode bias, from 10 uA
+* Cascode gate amplifier in run, from 10 uA and vref_por
 Iibias avdd ibias 10u
+Vref_por vref_por 0 1.2
 Xbias avdd 0 ibias pbias pcasc nbias ncasc bias
-Xcascode avdd 0 pbias vcasc cascode_bias
+Xcascode avdd 0 pbias vref_por avdd avdd drain vcasc cascode_amp
 
 * Bank, with vss_sense on ground through its net tie
-Xbank iout 0 avdd vcasc 0 {' '.join(['gate'] * BITS)} {taps} sense_bank
+Xbank iout 0 avdd vcasc drain 0 {' '.join(['gate'] * BITS)} {taps} sense_bank
 {CONTROL}dc vgate 0.8 1.6 0.001
 let mean = ({weights}) / {FULL_CODE}
 wrdata bank.txt mean

@@ -19,7 +19,7 @@ rzero zero_src zero 1k
 czero zero 0 50f $ wire estimate
 
 * Release instance with its calibration loads
-xdut avdd 0 high low zero low low vref vref_por vsense vgate vcompare cal_switch
+xdut avdd 0 high low zero low low vref vref_por vsense vgate vcompare run cal_switch
 xlatch avdd 0 vgate vcompare 0 lout lout_b strongarm
 * Stand-in for the transconductor output, from cgate_ff of the instance below
 cota vgate 0 110f
@@ -38,7 +38,7 @@ xb0 avdd 0 0 avdd vgate g0 0 vsense branch_switch weight=1
 ibias avdd ibias 10u
 xbias avdd 0 ibias pbias pcasc nbias ncasc bias
 xota avdd 0 vref csense cgate fold_p fold_n pbias pcasc nbias ncasc gm_ota
-xcap avdd 0 high low low low low vref vref_por csense cgate ccompare cal_switch
+xcap avdd 0 high low low low low vref vref_por csense cgate ccompare crun cal_switch
 xclatch avdd 0 cgate ccompare 0 clout clout_b strongarm
 ccgate cgate 0 150f $ wire estimate
 cccompare ccompare 0 20f $ wire estimate
@@ -56,11 +56,11 @@ vcota ota_only 0 dc 1.2 ac 1
 xotaonly avdd 0 vref vref ota_only ofold_p ofold_n pbias pcasc nbias ncasc gm_ota
 
 * Run instance, vgate at the top of its run range
-xrun avdd 0 low high low low low vref vref_por rsense rgate rcompare cal_switch
+xrun avdd 0 low high low low low vref vref_por rsense rgate rcompare rrun cal_switch
 vrgate rgate 0 dc 1.28 ac 1
 
 * Input short instance, 10 uA drawn through the switch
-xshort avdd 0 high low low low low vref vref_por ssense sgate scompare cal_switch
+xshort avdd 0 high low low low low vref vref_por ssense sgate scompare srun cal_switch
 isense ssense 0 10u
 
 .control

@@ -14,7 +14,7 @@ Aubris DNL over all codes at 1.5 V output
 .include ../spice/level_down.spice
 .include ../spice/branch_switch.spice
 .include ../spice/pin_monitor.spice
-.include ../spice/cascode_bias.spice
+.include ../spice/cascode_amp.spice
 .include ../spice/aubris_core.spice
 
 * Options

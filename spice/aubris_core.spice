@@ -11,11 +11,12 @@ Xota avdd vss vref vsense vgate fold_p fold_n pbias pcasc nbias ncasc gm_ota
 Xtrim avdd vss trim4_a trim3_a trim2_a trim1_a trim0_a trim4_b trim3_b trim2_b trim1_b trim0_b
 + half_a half_b fold_p fold_n pbias vref_por trim_dac
 
-* Output cascode bias
-Xcascode avdd vss pbias vcasc cascode_bias
+* Output cascode gate amplifier
+* It holds the bank's drains at a reference whatever the pin does.
+Xcascode avdd vss pbias vref_por run power_good drain vcasc cascode_amp
 
 * Calibration switches and latch
-Xcal avdd vss cal_a cal_b zero_a disable_a low vref vref_por vsense vgate vcompare cal_switch
+Xcal avdd vss cal_a cal_b zero_a disable_a low vref vref_por vsense vgate vcompare run cal_switch
 
 * Output pin monitor
 Xmonitor avdd vss iout vref_por pbias low pin_monitor
@@ -61,7 +62,7 @@ Xswitch1 avdd vss enable1_a enable1_b vgate gate1 tap1 vsense branch_switch weig
 Xswitch0 avdd vss enable0_a enable0_b vgate gate0 tap0 vsense branch_switch weight=1
 
 * Sense bank
-Xbank iout vss avdd vcasc vss_sense gate7 gate6 gate5 gate4 gate3 gate2 gate1 gate0
+Xbank iout vss avdd vcasc drain vss_sense gate7 gate6 gate5 gate4 gate3 gate2 gate1 gate0
 + tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 sense_bank
 
 * Branch p-well junctions

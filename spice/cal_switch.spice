@@ -1,6 +1,6 @@
 * Calibration switches
 
-.subckt cal_switch avdd vss cal cal_b zero disable low vref vref_por vsense vgate vcompare
+.subckt cal_switch avdd vss cal cal_b zero disable low vref vref_por vsense vgate vcompare run
 
 * Merge the requests to turn the output off
 * off = zero or disable or low. disable and a low pin act on clamp and run
