@@ -2,18 +2,27 @@
 
 .subckt cascode_amp avdd vss pbias vref_por run power_good drain vcasc
 
-* Drain reference, 2/5 of vref_por
-* Equal units of one resistor type, so the ratio holds at every corner.
-XRA1 vref_por ra1 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRA2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRA3 ra2 reference vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRB1 reference rb1 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRB2 rb1 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-XCR reference vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Drain reference, 5/12 of vref_por (0.50 V)
+* Equal units of one resistor type, so the ratio holds at every corner. At
+* 0.50 V the bank keeps 0.35 V over its 0.15 V taps and the cascode 0.2 V
+* with the pin at 0.7 V.
+XRA1 vref_por ra1 vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRA2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRA3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRA4 ra3 ra4 vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRA5 ra4 ra5 vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRA6 ra5 ra6 vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRA7 ra6 reference vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRB1 reference rb1 vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRB4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRB5 rb4 vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+XCR reference vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, 2 MHz corner on the divider's noise
 
 * Idle while the bank carries no current
-* idle = not (run and power_good): calibration, code 0, disable, a low pin
-* and every moment before power_good.
+* idle = not (run and power_good), so calibration, code 0, disable, a low pin
+* and every moment before power_good turn the cascode off.
 XNA1 idle run na vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNA2 na power_good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA1 idle run avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,36 +32,42 @@ XPA2 idle power_good avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 XMT tail pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS pair on the drains
-* The drains sit near 0.48 V, where only a PMOS pair has headroom. gm/ID 16
-* at 5 uA for 80 uS, which with Cc sets the crossing near 15 MHz.
-XM1 mirror drain tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 first reference tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Only a PMOS pair has headroom at 0.5 V. gm/ID 17 at 5 uA gives 85 uS.
+XM1 error drain tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2 mirror reference tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* Mirror load, at the output stage's density
-XM3 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4 first mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Mirror load
+* Short and narrow, so the mirror pole stays near 1 GHz. It saturates down to
+* 0.15 V on error, which code 1 at ss_cold reaches.
+XM3 error mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Output stage onto the cascode's gate, 60 uA
-* A common source reaches from 0.2 V to AVDD less 0.3 V, which covers the
-* gate from code 1 at ff_hot to code 255 at ss_cold with the pin at 0.7 V.
-XM6 vcasc first vss vss sky130_fd_pr__nfet_g5v0d10v5 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* Dominant pole
+* 0.3 pF puts the crossing near 25 MHz, below the drains' own pole at code 1
+* (about 80 MHz) and vcasc's, for at least 50 deg at every corner.
+XCX error vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* PMOS follower onto vcasc, 70 uA
+* The pin's edges reach vcasc through the cascode's 1.4 pF of gate-drain
+* capacitance, and vcasc moves the drains with it. The follower's 1/gm holds
+* vcasc above the loop's crossing, so it takes most of the current. Narrow,
+* because a wide follower's gate capacitance drags error along with vcasc.
+XMF vss error vcasc vcasc sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XML1 vcasc pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XML2 vcasc pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XML3 vcasc pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XML4 vcasc pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XML5 vcasc pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XML6 vcasc pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* Miller compensation with a nulling resistor
-XRZ vcasc zero vss sky130_fd_pr__res_high_po w=0.35 l=2 $ about 2 kOhm
-XCC zero first sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
+XML7 vcasc pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Idle state
 * The cascode is off and the drains sit at the reference, so no current
-* reaches the pin and the next start begins where the loop will settle.
+* reaches the pin. error starts low, and on release vcasc rises to a
+* follower's drop above it, just short of the cascode's threshold.
 XS1 drain idle reference vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2 vcasc idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS3 first idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3 error idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire estimates
 CWV vcasc vss 100f
