@@ -18,7 +18,7 @@ XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRB4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRB5 rb4 vss vss sky130_fd_pr__res_high_po w=0.35 l=60
-XCR reference vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, 2 MHz corner on the divider's noise
+XCR reference vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, a 0.3 MHz corner on the divider's noise
 
 * Idle while the bank carries no current
 * idle = not (run and power_good), so calibration, code 0, disable, a low pin
@@ -32,15 +32,18 @@ XPA2 idle power_good avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 XMT tail pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS pair on the drains
-* Only a PMOS pair has headroom at 0.5 V. gm/ID 17 at 5 uA gives 85 uS.
-XM1 error drain tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2 mirror reference tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Only a PMOS pair has headroom at 0.5 V. gm/ID 20 at 5 uA gives 100 uS.
+XM1 error drain tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM2 mirror reference tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Mirror load
-* Short and narrow, so the mirror pole stays near 1 GHz. It saturates down to
-* 0.15 V on error, which code 1 at ss_cold reaches.
-XM3 error mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM4 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* gm/ID 9, half the pair's gm, so it adds little to the amplifier's noise,
+* which reaches the pin above the main loop's bandwidth. Small, so the mirror
+* pole stays above 150 MHz. At code 1 error falls to about 0.1 V, where
+* this load leaves saturation and the loop gain drops to about 2, which
+* costs nothing at 50 uA.
+XM3 error mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Dominant pole
 * 0.3 pF puts the crossing near 25 MHz, below the drains' own pole at code 1
