@@ -79,6 +79,12 @@ D2 tap2 avdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=193.7 p
 D1 tap1 avdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=138.5 pj=55.7
 D0 tap0 avdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=110.9 pj=53.2
 
+* Cascode p-well junction
+* The output cascode's isolated p-well is the drain net, over a deep n-well
+* of its own on avdd. Area and perimeter in um are those of its drawn pocket
+* (deep n-well less n-well), three stacks of 64 fingers at l 0.5.
+Dcascode drain avdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=3452.1 pj=235.7
+
 * Wire estimates
 * vgate runs the length of the eight gate switches, vsense the length of the taps.
 Cwire_vgate vgate vss 150f
