@@ -89,6 +89,31 @@ def compliance_pct(voltage, current, at=2.5, low=0.7, high=5.0):
     return 100.0 * deviation / reference
 
 
+def swept(voltage, values, low, high, tolerance=0.02):
+    """A DC sweep's values in voltage order, refused unless the sweep reaches from low to high."""
+    voltage, values = np.asarray(voltage, dtype=float), np.asarray(values, dtype=float)
+    if voltage.shape != values.shape or voltage.ndim != 1 or voltage.size < 2:
+        raise MeasureError("the sweep has another length than its voltage, or fewer than two points")
+    if voltage.min() > low + tolerance or voltage.max() < high - tolerance:
+        raise MeasureError(f"the sweep covers {voltage.min():.3g} to {voltage.max():.3g} V, not {low} to {high} V")
+    order = np.argsort(voltage)
+    return voltage[order], values[order]
+
+
+def worst_in_sweep(voltage, values, low, high, tolerance=0.02):
+    """The value of largest magnitude over low..high of a DC sweep, with its sign and the voltage where it lies."""
+    voltage, values = swept(voltage, values, low, high, tolerance)
+    chosen = (voltage >= low - tolerance) & (voltage <= high + tolerance)
+    value, index = worst(values[chosen])
+    return value, float(voltage[chosen][index])
+
+
+def at_voltage(voltage, values, at, tolerance=0.02):
+    """A DC sweep's value at one voltage, interpolated, and held at the end point within the tolerance."""
+    voltage, values = swept(voltage, values, at, at, tolerance)
+    return float(np.interp(at, voltage, values))
+
+
 def loop_gain(h):
     """Loop gain T of a unity-feedback loop from its closed-loop response H = T / (1 + T)."""
     h = np.asarray(h, dtype=complex)

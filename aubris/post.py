@@ -721,6 +721,23 @@ def kelvin(where):
     show("ground_mv", 1e3 * measure.mean_between(time, ground, finish - 0.9e-6, finish - 0.1e-6))
 
 
+def unpowered(where):
+    names = ["pin_voltage", "sink", "drain", "junction"]
+    table = measure.read_table(where / "unpowered.txt", ["v-sweep", *names])
+    pin_voltage, sink, drain, junction = (measure.single(table, name) for name in names)
+
+    # Largest pin current over the pin's range
+    value, at = measure.worst_in_sweep(pin_voltage, sink, PIN_RAMP_LOW, PIN_RAMP_HIGH)
+    print(f"largest iout {1e9 * value:+.4g} nA at {at:.3g} V on the pin", flush=True)
+    show("iout_ua", 1e6 * abs(value))
+    show("iout_5v_na", 1e9 * measure.at_voltage(pin_voltage, sink, PIN_RAMP_HIGH))
+
+    # Drains and the cascode's p-well junction
+    show("drain_5v_v", measure.at_voltage(pin_voltage, drain, PIN_RAMP_HIGH))
+    show("drain_peak_v", measure.worst_in_sweep(pin_voltage, drain, PIN_RAMP_LOW, PIN_RAMP_HIGH)[0])
+    show("junction_5v_na", 1e9 * measure.at_voltage(pin_voltage, junction, PIN_RAMP_HIGH))
+
+
 ZOUT_CODES = (1, 128, 255)
 # At codes 128 and 255 the loop's part of the admittance is as large as the
 # capacitance's up to about 100 MHz, so the pin's capacitance is read at 1 GHz.
@@ -754,7 +771,7 @@ def zout(where):
 FIGURES = {"dnl": dnl, "comp": comp, "top": top, "cal": cal, "noise": noise, "noise_ka": noise_ka, "r1": r1,
            "order": order, "code0": code0, "drift": drift,
            "latch_cal": latch_cal, "ramp": ramp, "late_ref": late_ref, "dropout": dropout, "disable": disable,
-           "pin": pin, "sag": sag, "kelvin": kelvin, "zout": zout}
+           "pin": pin, "sag": sag, "kelvin": kelvin, "unpowered": unpowered, "zout": zout}
 
 
 def main(argv=None):

@@ -1,5 +1,8 @@
 """Power-up order measurements"""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -164,3 +167,91 @@ def test_late_ref_fails_on_a_missing_column(corner):
     (corner / "late_ref.txt").write_text(text)
     with pytest.raises(measure.MeasureError):
         post.late_ref(corner)
+
+
+# Bench with AVDD absent
+
+UNPOWERED_NAMES = ["v-sweep", "pin_voltage", "sink", "drain", "junction"]
+
+
+def unpowered_table(path, peaks=(), low=0.7, high=5.0, points=44):
+    sweep = np.linspace(low, high, points)
+    sink = 1e-9 * sweep / 5.0
+    for at, height in peaks:
+        sink = sink + height * np.exp(-(((sweep - at) / 0.15) ** 2))
+    pin_voltage = sweep - 1.0 * sink
+    drain = 0.05 + 0.05 * (sweep - 0.7)
+    junction = 0.1e-9 * sweep
+    return write(path / "unpowered.txt", UNPOWERED_NAMES, [sweep, pin_voltage, sink, drain, junction])
+
+
+def test_unpowered_known_answer(corner, capsys):
+    print("a 2.5 uA bump at 3 V over 1 nA of leakage")
+    unpowered_table(corner, [(3.0, 2.5e-6)])
+    post.unpowered(corner)
+    found = figures(capsys)
+    assert found["iout_ua"] == pytest.approx(2.5, rel=2e-3)
+    assert found["iout_5v_na"] == pytest.approx(1.0, rel=1e-3)
+    assert found["drain_5v_v"] == pytest.approx(0.265, rel=1e-3)
+    assert found["drain_peak_v"] == pytest.approx(0.265, rel=1e-3)
+    assert found["junction_5v_na"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_unpowered_worst_in_either_order_and_sign(corner, capsys):
+    print("3 uA out of the pin and 2 uA into it, then the other way round")
+    unpowered_table(corner, [(2.0, 2e-6), (4.0, -3e-6)])
+    post.unpowered(corner)
+    first = figures(capsys)["iout_ua"]
+    unpowered_table(corner, [(2.0, -3e-6), (4.0, 2e-6)])
+    post.unpowered(corner)
+    second = figures(capsys)["iout_ua"]
+    assert first == pytest.approx(3, rel=2e-3) and second == pytest.approx(3, rel=2e-3)
+
+
+def test_unpowered_leaves_out_points_below_the_range(corner, capsys):
+    print("a 40 uA bump at 0.2 V, under the pin's range")
+    unpowered_table(corner, [(0.2, 40e-6)], low=0.0, points=51)
+    post.unpowered(corner)
+    assert figures(capsys)["iout_ua"] < 0.01
+
+
+def test_unpowered_fails_on_a_short_sweep(corner):
+    print("a sweep that stops at 4 V")
+    unpowered_table(corner, high=4.0)
+    with pytest.raises(measure.MeasureError):
+        post.unpowered(corner)
+
+
+def test_unpowered_fails_on_a_missing_or_garbled_file(corner):
+    print("missing, garbled, then without the junction's column")
+    with pytest.raises(measure.MeasureError):
+        post.unpowered(corner)
+    unpowered_table(corner)
+    text = (corner / "unpowered.txt").read_text()
+    lines = text.splitlines()
+    lines[3] = lines[3].replace("e", "x", 1)
+    (corner / "unpowered.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.unpowered(corner)
+    (corner / "unpowered.txt").write_text(text.replace("junction", "junktion", 1))
+    with pytest.raises(measure.MeasureError):
+        post.unpowered(corner)
+
+
+def test_worst_in_sweep_reads_an_unsorted_sweep():
+    print("a downward sweep, its worst and its value at 5 V")
+    voltage = np.array([5.0, 4.0, 3.0, 2.0, 1.0, 0.7])
+    current = np.array([1e-9, -4e-9, 2e-9, 3e-9, 0.0, 0.0])
+    assert measure.worst_in_sweep(voltage, current, 0.7, 5.0) == (-4e-9, 4.0)
+    assert measure.worst_in_sweep(voltage[::-1], current[::-1], 0.7, 5.0) == (-4e-9, 4.0)
+    assert measure.at_voltage(voltage, current, 4.5) == pytest.approx(-1.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_in_sweep(voltage, current[:-1], 0.7, 5.0)
+
+
+def test_unpowered_deck_sweeps_the_pin_over_the_post_range():
+    print("the deck's DC sweep against the post's window")
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "unpowered.sp").read_text()
+    found = re.search(r"(?m)^dc viout (\S+) (\S+) (\S+)$", deck)
+    assert found, "no DC sweep of viout in benches/unpowered.sp"
+    assert float(found[1]) <= post.PIN_RAMP_LOW and float(found[2]) >= post.PIN_RAMP_HIGH
