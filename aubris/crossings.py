@@ -4,14 +4,14 @@ import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+) (\w[\w.+-]*): (.*)$")
+FIGURE = re.compile(r"^(\w+) (\w[\w.+-]*)((?: \w+=\S+)*): (.*)$")
 PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
 EXIT = re.compile(r"^exit = (\d+)$", re.MULTILINE)
 CPU = re.compile(r"^cpu_s = ([\d.]+) ([\d.]+)$", re.MULTILINE)
 
 
-BENCHES = ["ota", "trim", "latch", "level", "calsw", "por", "loop", "comp", "dropout", "top"]
-CORNERS = ["sf_cold", "fs_hot", "ff_hot_low", "ss_cold_high", "ss_cold_rc_low", "ff_hot_rc_high",
+BENCHES = ["ota", "trim", "latch", "level", "calsw", "por", "loop", "comp", "dropout", "top", "pin"]
+CORNERS = ["sf_cold", "fs_hot", "ff_hot_low", "ss_cold_high", "ss_cold_rc_low", "ff_hot_rc_high", "ss_hot",
            "tt", "tt_rc_low", "tt_rc_high"]
 
 
@@ -32,7 +32,8 @@ def read_run(folder):
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match and match[1] == folder.parent.name and match[2] == folder.name:
-            figures.update((name, float(value)) for name, value in PAIR.findall(match[3]))
+            where = match[3].strip()
+            figures.update((f"{name} ({where})" if where else name, float(value)) for name, value in PAIR.findall(match[4]))
     timing = CPU.search((folder / "time.txt").read_text()) if (folder / "time.txt").exists() else None
     cpu = float(timing[1]) + float(timing[2]) if timing else float("nan")
     return {"figures": figures, "exit": int(status[1]), "cpu_s": cpu, "view": view(folder)}
@@ -113,15 +114,16 @@ def main(argv=None):
         for name, value in run["figures"].items():
             print(f"  {name} = {value:.6g}")
 
-    # Print the full-scale spread
-    try:
-        table = spread(runs)
-    except CrossingError as error:
-        sys.stderr.write(f"aubris.crossings: {error}\n")
-        return 1
-    print("\nfull scale at code 255 and 1.5 V, after calibration")
-    for corner, (value, change) in sorted(table.items(), key=lambda item: item[1][0]):
-        print(f"  {corner:16s} {value:8.4f} mA  {change:+6.2f} % against tt")
+    # Print the full-scale spread, where the whole circuit ran
+    if any(bench == "top" for bench, _ in runs):
+        try:
+            table = spread(runs)
+        except CrossingError as error:
+            sys.stderr.write(f"aubris.crossings: {error}\n")
+            return 1
+        print("\nfull scale at code 255 and 1.5 V, after calibration")
+        for corner, (value, change) in sorted(table.items(), key=lambda item: item[1][0]):
+            print(f"  {corner:16s} {value:8.4f} mA  {change:+6.2f} % against tt")
     print(f"\n{len(runs)} runs, {failed} failed, {sum(run['cpu_s'] for run in runs.values()):.0f} CPU s in all")
     return 1 if failed else 0
 

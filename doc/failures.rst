@@ -600,8 +600,107 @@ KLU stalls the DC sweeps
    steps from one code to the next failed there and afterwards; with the
    default solver they did not.
 :Fix: KLU stays in the transient benches only. ``dnl``, ``comp``, ``r1``,
-   ``drift`` and ``latch_cal`` use the default solver.
+   ``drift`` and ``latch_cal`` use the default solver. This was not enough:
+   a later CI run on a busy machine stepped gmin in eight ``dnl`` runs with
+   the default solver too, and one did not finish in 30 minutes. The drains
+   were still floating at code 0, which the next notes mend.
 :Run: ``signoff sim`` of ``dnl`` at tt, extracted bank, no mismatch: without
    KLU 105 s of CPU and 0.102 LSB; with KLU and a nodeset on the drains still
    in gmin stepping after 3 minutes; without KLU and with the nodeset the
    same 0.102 LSB.
+
+The earlier regulated cascode steps gmin without KLU too
+--------------------------------------------------------
+
+:Symptom: The gain-boosted cascode of the note above (a PMOS pair on the
+   drains against 10 uA into 47 kOhm, 30 uA of tail, a PMOS follower of
+   80 uA onto vcasc), run again on the extracted bank with every DC bench
+   off KLU, still fell back to gmin stepping. ``comp`` at ff_hot took 997 s
+   of CPU with 83 dynamic and 48 true gmin-stepping starts and 11 source
+   steppings, and ``dnl`` at tt took 1306 s with 51 and 36 starts, against
+   about 105 s without the stepping. Its pin figures at code 255 were
+   1.68, 1.37 and 2.38 LSB for the dip to 0.7 V and 0.43, 0.31 and 0.64 LSB
+   for the ramps (tt, ss_cold, ff_hot).
+:Cause: Not KLU. The amplifier had no state of its own while the bank
+   carried no current, so at code 0 its loop had no gain and the drains
+   floated on leakage. Its range was short as well: its follower's gate sat
+   0.35 V above ground at code 255 and needed about 0.1 V at code 1, where the
+   mirror load leaves saturation, so at code 1 the drains sat at 0.53 to
+   0.55 V instead of 0.48 V, unregulated. It also drew 40 uA more than the
+   follower bias.
+:Fix: The gate amplifier in ``spice/cascode_amp.spice``: an idle state that
+   turns the cascode off and holds the drains at the reference whenever
+   ``run`` or ``power_good`` is low, a reference taken from vref_por, and
+   80 uA in all.
+:Run: ``signoff sim`` of ``comp`` at ff_hot, ``dnl`` at tt without samples and
+   ``pin`` at tt, ss_cold and ff_hot, extracted bank, on a copy of this
+   version with that amplifier in place of the new one.
+
+A Miller output stage is too soft for the pin's edges
+-----------------------------------------------------
+
+:Symptom: A two-stage Miller amplifier (the PMOS pair, then a 60 uA NMOS
+   common source onto vcasc, 0.4 to 1 pF of Miller capacitance) held the
+   drains with 80 dB of loop gain and a crossing of 8 to 18 MHz at 44 to
+   84 deg, but the dip to 0.7 V overshot 2.69 LSB at code 255 and tt, and
+   2.73 LSB with the crossing doubled.
+:Cause: The pin's edges push C dV/dt through the cascode's 1.4 pF of
+   gate-drain capacitance into vcasc (5.6 uA at the dip's 4 V/us). Above the
+   crossing a Miller output looks like its output device's 1/gm raised by
+   the ratio of its gate capacitance to the Miller capacitance, about
+   1.4 kOhm here, so vcasc and the drains jumped 8 to 10 mV at each rising
+   edge. The bank's fingers pass 13 to 17 mS of drain motion into iout at
+   10 to 50 MHz, through their gate-drain capacitance into the gate lines, so
+   the jump is a 2.7 LSB spike.
+:Fix: A source follower onto vcasc, which gives the full 1/gm of its
+   current.
+:Run: ``signoff sim`` of ``pin`` (code 255) and ``casc_loop`` at tt,
+   extracted bank.
+
+A wide follower drags its own gate
+----------------------------------
+
+:Symptom: A PMOS follower of w 300 at 70 uA, in weak inversion for the most
+   gm, overshot 2.3 to 2.5 LSB on the dip at tt, worse than the narrow
+   follower of w 64 at 80 uA (1.68 LSB), and a faster or slower loop (8 to
+   25 MHz) changed nothing.
+:Cause: The wide follower's gate-source capacitance (0.3 pF) is comparable
+   with the dominant-pole capacitor on its gate, so at the edge's frequencies
+   its gate follows vcasc and the follower loses most of its gm. A large
+   mirror load (w 40, l 2) added a pole near 45 MHz that made vcasc's
+   impedance peak at 30 MHz (1.6 kOhm, from an AC current into vcasc).
+:Fix: A narrow follower (w 64, l 0.5) and a small mirror (w 4, l 2), with
+   the follower's body on its source. The gate then needs about 0.1 V at
+   code 1, where the loop gain falls to about 2, which costs nothing at
+   50 uA because the LSB branch's own output conductance passes only
+   0.01 LSB of the drains' motion.
+:Run: ``signoff sim`` of ``pin`` (code 255) and ``casc_loop`` at tt, and an
+   AC deck that drives 1 A into vcasc and reads its voltage, extracted bank.
+
+The pin's dips stay above 1 LSB
+-------------------------------
+
+:Symptom: With the gate amplifier as built, the ramps stay within 0.58, 0.41
+   and 0.84 LSB at code 255 (tt, ss_cold, ff_hot), but the dip to 0.7 V
+   returns with 2.17, 1.54 and 3.16 LSB over the code's current, always as a
+   spike of about 10 ns at the start of the rising edge.
+:Cause: The spike is the follower's 1/gm times the 5.6 uA that the edge
+   pushes into vcasc, times the bank's 13 to 17 mS from drain motion to iout.
+   Above the loop's crossing (about 25 MHz) nothing else holds vcasc, and the
+   loop cannot cross higher than the drains' pole at code 1 allows. vcasc's
+   impedance is about 1 kOhm at 30 MHz; 1 LSB needs about 300 Ohm. Runs of the
+   earlier regulated cascode with its follower current doubled and quadrupled
+   gave 1.28 and 0.98 LSB at tt. The quadrupled follower alone draws 320 uA,
+   above the specification's 300 uA of quiescent current, and ff_hot reads
+   about 40 % above tt. Three cheaper cures were tried on the same dip: a
+   1.4 pF capacitor from the pin into a 20 uA mirror that sinks a copy of the
+   edge's current from vcasc (1.54 LSB against 1.68, because the mirror's
+   own pole is about 5 ns), a 16 pF compensation capacitor on vgate (11 %
+   less, because the gate switches isolate the fingers above 30 MHz), and 10
+   or 20 pF of decoupling on vcasc (no change, because the loop then peaks
+   lower down at the same impedance).
+:Fix: None within the quiescent current. ``pin_dip`` stays in the pending
+   list with the figure of the CI run.
+:Run: ``signoff sim`` of ``pin`` at code 255, extracted bank, on copies of
+   this version with each change.
+

@@ -5,12 +5,14 @@ CROSSING_CORNERS := sf_cold fs_hot ff_hot_low ss_cold_high ss_cold_rc_low ff_hot
 CROSSING_BENCHES := ota trim latch level calsw por loop comp dropout
 SPREAD_CORNERS := tt tt_rc_low tt_rc_high
 CROSSINGS_DIR := build/crossings
+PIN_CROSSINGS := $(CROSSINGS_DIR)/pin/ss_hot/sim.log
 
 # The whole-circuit runs come first, so the long ones share the two slots
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS) $(SPREAD_CORNERS),$(CROSSINGS_DIR)/top/$(corner)/sim.log) \
-	$(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSINGS_DIR)/$(bench)/$(corner)/sim.log))
+	$(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSINGS_DIR)/$(bench)/$(corner)/sim.log)) \
+	$(PIN_CROSSINGS)
 
-.PHONY: crossings crossing-runs
+.PHONY: crossings crossing-runs crossings-pin
 
 # Run every crossing, at most two simulations at a time, then print the table
 crossings: setup rtl pex
@@ -18,6 +20,10 @@ crossings: setup rtl pex
 	python3 -m aubris.crossings $(CROSSINGS_DIR)
 
 crossing-runs: $(CROSSING_RUNS)
+
+# Run the pin bench at slow and hot alone, then print the table
+crossings-pin: setup rtl pex $(PIN_CROSSINGS)
+	python3 -m aubris.crossings $(CROSSINGS_DIR)
 
 # A run that fails still leaves its log and exit status, so the table shows it.
 $(CROSSINGS_DIR)/%/sim.log: $(CROSSINGS_CONFIG) build/pex/sense_bank.spice

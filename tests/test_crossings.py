@@ -56,3 +56,19 @@ def test_spread_needs_typical():
     print("spreading without a tt run")
     with pytest.raises(crossings.CrossingError):
         crossings.spread({("top", "fs_hot"): {"figures": {"fs_ma": 12.0}}})
+
+
+def test_a_pin_run_alone_prints_without_a_spread(tmp_path, capsys):
+    print("reading a folder with the ss_hot pin run only")
+    run_folder(tmp_path, "pin", "ss_hot", "pin ss_hot code=128: dip_peak_lsb=1.5\npin ss_hot code=255: dip_peak_lsb=2.5, ramp_dev_lsb=0.6\nexit = 0\n")
+    assert crossings.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "dip_peak_lsb (code=128) = 1.5" in out
+    assert "dip_peak_lsb (code=255) = 2.5" in out
+    assert "full scale" not in out
+
+
+def test_top_runs_without_typical_fail(tmp_path):
+    print("reading top at fs_hot with no tt run")
+    run_folder(tmp_path, "top", "fs_hot", "top fs_hot: fs_ma=12.7\nexit = 0\n")
+    assert crossings.main([str(tmp_path)]) == 1
