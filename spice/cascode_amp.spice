@@ -20,13 +20,23 @@ XRB4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRB5 rb4 vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 XCR reference vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, a 0.3 MHz corner on the divider's noise
 
+* Delay power_good's rise, about 0.6 us at tt
+* run is high before power_good, because the level shifters hold zero low,
+* and it falls only once they pass the logic's zero. Without this delay idle
+* dropped for a few nanoseconds at power_good's edge. The fall is not delayed.
+XDN1 good_b power_good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP1 good_b power_good avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN2 good_late good_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP2 good_late good_b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak pull-up, the calibration's first microsecond covers it
+XDC good_late vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
 * Idle while the bank carries no current
 * idle = not (run and power_good), so calibration, code 0, disable, a low pin
 * and every moment before power_good turn the cascode off.
 XNA1 idle run na vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNA2 na power_good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA2 na good_late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA1 idle run avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPA2 idle power_good avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA2 idle good_late avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Tail, a copy of the pbias reference (10 uA)
 XMT tail pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
