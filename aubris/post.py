@@ -695,10 +695,10 @@ def sag(where):
 
 
 def kelvin(where):
-    names = ["ready", "sink", "replica", "code", "ground", "pin_voltage"]
+    names = ["ready", "sink", "replica", "code", "ground", "pin_voltage", "sense"]
     table = measure.read_table(where / "kelvin.txt", ["time", *names])
     time = table["time"][0]
-    ready, sink, replica, code, ground, pin_voltage = (measure.single(table, name) for name in names)
+    ready, sink, replica, code, ground, pin_voltage, sense = (measure.single(table, name) for name in names)
     high = 0.5 * corner_value("DVDD")
     finish = float(time[-1])
 
@@ -719,6 +719,7 @@ def kelvin(where):
     show("fs_ma", 1e3 * full)
     show("fs_error_pct", error)
     show("ground_mv", 1e3 * measure.mean_between(time, ground, finish - 0.9e-6, finish - 0.1e-6))
+    show("sense_ma", 1e3 * measure.mean_between(time, sense, finish - 0.9e-6, finish - 0.1e-6))
 
 
 def unpowered(where):

@@ -10,7 +10,9 @@ Aubris full scale with the die's ground on a bond wire and vref on the Kelvin re
 
 * Parameters
 * kelvin 1 refers vref to the Kelvin return, kelvin 0 to the board's ground.
-.param kelvin=1 laser_volts=3.3
+* tie 1 also joins the Kelvin return's bond to the board's ground, the wiring
+* that the datasheet forbids.
+.param kelvin=1 tie=0 laser_volts=3.3
 
 * Supplies
 * AVDD ramps at 0.33 V/us from 0.5 us up to the corner's supply.
@@ -27,6 +29,7 @@ Rbond vss vss_wire 50m
 Lbond vss_wire 0 1n
 Rbond_sense vss_sense sense_wire 50m
 Lbond_sense sense_wire vss_sense_board 1n
+Rtie vss_sense_board 0 {50m + (1 - tie) * 1e12}
 
 * References
 * A reference that senses its ground at vss_sense_board (kelvin 1) or at the board's ground (kelvin 0)
@@ -78,7 +81,7 @@ set wr_singlescale
 set wr_vecnames
 
 * Saves
-save v(ready) i(vlaser) i(vreplica) v(code_source) v(vss) v(iout)
+save v(ready) i(vlaser) i(vreplica) v(code_source) v(vss) v(iout) i(lbond_sense)
 
 * Run to about 7 us past ready and write what the full-scale figure reads
 tran 5n 34u 0 10n
@@ -87,6 +90,7 @@ let replica = -i(vreplica)
 let code = v(code_source)
 let ground = v(vss)
 let pin_voltage = v(iout)
-wrdata kelvin.txt ready sink replica code ground pin_voltage
+let sense = -i(lbond_sense)
+wrdata kelvin.txt ready sink replica code ground pin_voltage sense
 .endc
 .end

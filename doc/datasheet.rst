@@ -52,8 +52,8 @@ Pins
    * - ``vss_sense``
      - ground sense
      -
-     - Kelvin return of ``vref`` from the sense bank's ground plate; carries
-       no sink current
+     - Kelvin return of ``vref`` from the sense bank's ground plate. Connect
+       it to ``vref``'s return alone, never to the ground plane or ``vss``
    * - ``vref_por``
      - input
      - AVDD
@@ -171,7 +171,13 @@ Tie the grounds and references as follows:
   and board in that path puts 0.64 mV under the sense resistors at full
   scale, a 0.43 % error that grows with the code. ``vss_sense`` is tapped
   from the bank's ground plate and carries no current, so the loop regulates
-  against the plate itself.
+  against the plate itself. Never tie ``vss_sense`` to the ground plane as
+  well: it then carries part of the sink current through its own bond. With
+  ``vss_sense`` joined to the board through 50 mOhm and 1 nH beside the
+  die's ``vss`` bond, it carried 0.37 mA and full scale read -0.32 %,
+  nearly the -0.35 % of ``vref`` returned to the board ground, against
+  0.14 % as intended (``kelvin`` bench with ``tie`` 1 and with ``kelvin`` 0,
+  tt, code 255, extracted bank, ``signoff sim``).
 - Return ``vref_por``'s source to ``vss``. It sets only the reset threshold,
   the zero phase and the trim DAC's reference, none of which sees millivolts.
 - ``ibias`` is a current into the pin, so its return does not matter; keep the

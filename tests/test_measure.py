@@ -648,7 +648,7 @@ def test_post_sag_fails_without_a_sag_or_a_file(tmp_path, monkeypatch):
 KELVIN_UNIT = 50.1e-6
 
 
-def kelvin_record(folder, error_pct, ready_at=27.7e-6, code=1.8, drift=0.0):
+def kelvin_record(folder, error_pct, ready_at=27.7e-6, code=1.8, drift=0.0, sense=0.0):
     time = np.linspace(0, 34e-6, 6801)
     ready = np.where(time > ready_at, 1.8, 0.0)
     full = 255 * KELVIN_UNIT * (1 + error_pct / 100)
@@ -656,14 +656,14 @@ def kelvin_record(folder, error_pct, ready_at=27.7e-6, code=1.8, drift=0.0):
     # A current still moving at the end of the run
     sink += drift * full * np.clip((time - 31e-6) / 3e-6, 0, None)
     pin = np.interp(time, [0, 5e-6, 6e-6, ready_at, ready_at + 1e-6, 34e-6], [3.3, 3.3, 4.5, 4.0, 1.6, 1.6])
-    write(folder / "kelvin.txt", ["time", "ready", "sink", "replica", "code", "ground", "pin_voltage"],
+    write(folder / "kelvin.txt", ["time", "ready", "sink", "replica", "code", "ground", "pin_voltage", "sense"],
           np.column_stack([time, ready, sink, np.full_like(time, KELVIN_UNIT), np.full_like(time, code),
-                           np.full_like(time, 0.64e-3), pin]))
+                           np.full_like(time, 0.64e-3), pin, np.where(time > ready_at, sense, 0.0)]))
 
 
-@pytest.mark.parametrize("error_pct", [0.1, -0.3])
-def test_post_kelvin_known_answer_in_both_signs(tmp_path, monkeypatch, capsys, error_pct):
-    kelvin_record(tmp_path, error_pct)
+@pytest.mark.parametrize("error_pct, sense", [(0.1, 0.0), (-0.3, 0.375e-3), (0.2, -0.1e-3)])
+def test_post_kelvin_known_answer_in_both_signs(tmp_path, monkeypatch, capsys, error_pct, sense):
+    kelvin_record(tmp_path, error_pct, sense=sense)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
     assert post.main(["kelvin"]) == 0
@@ -673,6 +673,7 @@ def test_post_kelvin_known_answer_in_both_signs(tmp_path, monkeypatch, capsys, e
     assert found["ready_at_us"] == pytest.approx(27.7, abs=0.01)
     assert found["pin_low_v"] == pytest.approx(1.6) and found["pin_high_v"] == pytest.approx(4.5)
     assert found["ground_mv"] == pytest.approx(0.64, rel=1e-6)
+    assert found["sense_ma"] == pytest.approx(1e3 * sense, abs=1e-9)
 
 
 def test_post_kelvin_fails_off_code_unsettled_or_uncalibrated(tmp_path, monkeypatch):

@@ -1,6 +1,6 @@
 # Aubris
 
-Aubris is an 8-bit programmable current sink for the bias of a laser in an optical-link transmitter, on SKY130. It sinks code x 50 uA into the pin iout, up to 12.75 mA, anywhere from 0.7 to 5.0 V. Eight binary-weighted sense branches (an nfet_g5v0d10v5 over 2^i res_high_po units of 3 kOhm) share one folded-cascode transconductor. The transconductor senses the enabled branches' source taps through tap switches weighted like the branches, so it regulates the current-weighted mean of the taps and the current is code x Vref / R_unit whatever each branch's Vgs. A common-gate cascode, drawn with the bank and biased by a source follower from a replica, sits between iout and the branches, and vref returns through its own Kelvin pin, vss_sense, from the bank's ground plate. At power-up a successive-approximation search through a StrongARM latch trims the transconductor's offset with a 5-bit DAC, and a power-on reset holds everything off until AVDD, DVDD, vref_por and ibias are valid, in any order. The sense bank is drawn in gdstk, clean in DRC and LVS, and every bench of the whole circuit simulates it as extracted, with the strap and contact resistance that `aubris/straps.py` computes from the drawn geometry.
+Aubris is an 8-bit programmable current sink for the bias of a laser in an optical-link transmitter, on SKY130. It sinks code x 50 uA into the pin iout, up to 12.75 mA, anywhere from 0.7 to 5.0 V. Eight binary-weighted sense branches (an nfet_g5v0d10v5 over 2^i res_high_po units of 3 kOhm) share one folded-cascode transconductor. The transconductor senses the enabled branches' source taps through tap switches weighted like the branches, so it regulates the current-weighted mean of the taps and the current is code x Vref / R_unit whatever each branch's Vgs. A common-gate cascode, drawn with the bank, sits between iout and the branches, and an amplifier on its gate holds the branches' drains at 5/12 of vref_por whatever the pin does, and vref returns through its own Kelvin pin, vss_sense, from the bank's ground plate. At power-up a successive-approximation search through a StrongARM latch trims the transconductor's offset with a 5-bit DAC, and a power-on reset holds everything off until AVDD, DVDD, vref_por and ibias are valid, in any order. The sense bank is drawn in gdstk, clean in DRC and LVS, and every bench of the whole circuit simulates it as extracted, with the strap and contact resistance that `aubris/straps.py` computes from the drawn geometry.
 
 ```
  vref ──────────────┐                          ┌── cal_switch: vsense = vref, vgate and vcompare held, Cc out
@@ -8,7 +8,7 @@ Aubris is an 8-bit programmable current sink for the bias of a laser in an optic
         ▲           └──▲── fold nodes ◄─ trim_dac (5 bit + half-LSB cell)  │            │
         │              │                             strongarm ◄ vref_por ─┘            │
         └─ 2^i unit tap switches ◄ tap[i] ── sense_bank: NMOS (own p-well, DNW) over 2^i x 3k ─┴─ cascode ─ iout
- cascode_bias (replica, follower) ─ vcasc          vss plate ─ net tie ─ vss_sense (Kelvin return of vref)
+ cascode_amp (pair on the drains, follower) ─ vcasc  vss plate ─ net tie ─ vss_sense (Kelvin return of vref)
  avdd ─ por (divider, comparator, switched-tap hysteresis, DVDD and reference detectors) ─ power_good
  bias (mirror from ibias) ─ all analog blocks
  DVDD: sar_cal (SystemVerilog, d_cosim in ngspice) ◄ level_down ◄ latch, power_good
