@@ -352,6 +352,23 @@ def capacitance(frequency, admittance, at):
     return value.imag / (2 * math.pi * at)
 
 
+def parallel_equivalent(frequency, admittance, at):
+    """Capacitance and conductance in parallel that give an admittance at a frequency; it must not be inductive."""
+    value = at_frequency(frequency, admittance, at)
+    if not value.imag > 0:
+        raise MeasureError(f"the admittance {value.real:.3g} {value.imag:+.3g}j S at {at:.3g} Hz is not capacitive")
+    return value.imag / (2 * math.pi * at), value.real
+
+
+def least_conductance(frequency, admittance):
+    """Smallest real part of an admittance over its sweep, and the frequency where it falls."""
+    frequency, admittance = np.asarray(frequency, dtype=float), np.asarray(admittance)
+    if len(frequency) < 2 or len(frequency) != len(admittance):
+        raise MeasureError("an admittance sweep needs at least two points and one value for each")
+    index = int(np.argmin(admittance.real))
+    return float(admittance.real[index]), float(frequency[index])
+
+
 def mean_between(time, signal, start, end):
     """Time-weighted mean of a signal between two times."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)

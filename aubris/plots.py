@@ -213,7 +213,7 @@ def read_zout(where):
     curves = {}
     for code in post.ZOUT_CODES:
         frequency, admittance = post.zout_curve(where, code)
-        measure.capacitance(frequency, admittance, post.C_PIN_HZ)
+        measure.parallel_equivalent(frequency, admittance, post.C_PIN_HZ)
         if np.any(admittance == 0):
             raise measure.MeasureError(f"{where / f'zout{code}.txt'}: an admittance is 0")
         curves[code] = (frequency, np.abs(1 / admittance))

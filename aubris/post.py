@@ -763,9 +763,15 @@ def zout(where):
             if value == 0:
                 raise measure.MeasureError(f"no admittance at {at:.3g} Hz at code {code}")
             show(f"zout{code}_{label}_{unit}", abs(1 / value) / scale)
-        capacitance = measure.capacitance(frequency, admittance, C_PIN_HZ)
+        capacitance, conductance = measure.parallel_equivalent(frequency, admittance, C_PIN_HZ)
         show(f"c_pin{code}_pf", 1e12 * capacitance)
+        show(f"g_pin{code}_ms", 1e3 * conductance)
         capacitances.append(capacitance)
+
+        # A negative conductance could ring with an inductive bias path
+        least, where_least = measure.least_conductance(frequency, admittance)
+        show(f"g_least{code}_us", 1e6 * least)
+        show(f"g_least{code}_mhz", where_least / 1e6)
     show("c_pin_pf", 1e12 * max(capacitances))
 
 

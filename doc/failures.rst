@@ -704,3 +704,32 @@ The pin's dips stay above 1 LSB
 :Run: ``signoff sim`` of ``pin`` at code 255, extracted bank, on copies of
    this version with each change.
 
+
+The gate amplifier gives the pin a negative conductance
+-------------------------------------------------------
+
+:Symptom: The ``zout`` bench's capacitance reading at 1 GHz failed: at codes
+   128 and 255 the pin's admittance had a real part larger than its
+   imaginary part. Read across the sweep, its real part goes negative near
+   the gate loop's crossing, down to -2.4 mS at 35 MHz at code 255 and
+   -1.7 mS at 45 MHz at code 128, where the follower bias had none.
+:Cause: Below its crossing, a feedback buffer's output impedance rises with
+   frequency like an inductance (about 6 uH here). The pin's edges reach
+   vcasc through the cascode's 1.4 pF, the drains follow vcasc, and the bank
+   turns the drains' motion into iout, so the pin's admittance holds
+   C x L x w^2 with a minus sign. With a laser on the pin (tens of Ohms) the
+   node is far from oscillating, but an undamped inductor between the pin
+   and the laser that resonates with the pin's 1.8 pF in that range could
+   ring.
+:Fix: Not in the circuit. A single-stage gate amplifier, whose dominant
+   pole sits on vcasc itself (PMOS pair, mirrors of ten onto vcasc, 5 pF of
+   decoupling), has no inductive range and cut the worst conductance to
+   -0.1 mS near 2 MHz, but its ramps read 1.17 LSB at ff_hot against the
+   row's 1 LSB, its dip 3.95 LSB, and its noise took the model's noise row
+   to -10 %. Decoupling vcasc under the follower (3 to 7 pF) only moved the
+   dip in conductance lower and cost phase margin. The datasheet tells you
+   to damp any inductor in the bias path, and ``zout`` prints the least
+   conductance and its frequency at each code.
+:Run: ``signoff sim`` of ``zout``, ``pin`` (code 255), ``casc_loop`` and
+   ``noise`` at tt, ss_cold and ff_hot, extracted bank, on copies of this
+   version with each amplifier.

@@ -713,10 +713,31 @@ def test_post_zout_known_answer(tmp_path, monkeypatch, capsys, capacitances):
     assert found["zout1_1khz_megohm"] == pytest.approx(1 / (2 * math.pi * 1e3 * capacitances[0]) / 1e6, rel=1e-3)
 
 
-def test_post_zout_fails_on_a_resistive_pin_or_a_missing_part(tmp_path, monkeypatch):
+def test_parallel_equivalent_and_least_conductance():
+    print("reading 1.2 pF beside 10 mS at 1 GHz, and a dip of the conductance at 3 MHz")
+    frequency = np.logspace(3, 9, 121)
+    admittance = pin_admittance(frequency, 1.2e-12, 10e-3)
+    capacitance, conductance = measure.parallel_equivalent(frequency, admittance, 1e9)
+    assert capacitance == pytest.approx(1.2e-12, rel=1e-3)
+    assert conductance == pytest.approx(10e-3, rel=1e-6)
+    dip = admittance - 0.3e-3 * np.exp(-np.log(frequency / 3e6) ** 2) - 10e-3
+    for order in (slice(None), slice(None, None, -1)):
+        least, where = measure.least_conductance(frequency[order], dip[order])
+        assert least == pytest.approx(-0.3e-3, rel=1e-2)
+        assert where == pytest.approx(3e6, rel=0.07)
+    with pytest.raises(measure.MeasureError):
+        measure.parallel_equivalent(frequency, 1 / (2j * math.pi * frequency * 1e-9), 1e8)
+    with pytest.raises(measure.MeasureError):
+        measure.least_conductance(frequency[:1], admittance[:1])
+
+
+def test_post_zout_reads_a_lossy_pin_and_fails_on_a_missing_part(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    zout_record(tmp_path, (1.2e-12,) * 3, conductance=0.1)
-    assert post.main(["zout"]) == 1
+    zout_record(tmp_path, (1.2e-12,) * 3, conductance=0.01)
+    assert post.main(["zout"]) == 0
+    found = figures(capsys)
+    assert found["g_pin1_ms"] == pytest.approx(10.0, rel=1e-6)
+    assert found["c_pin1_pf"] == pytest.approx(1.2, rel=1e-3)
     zout_record(tmp_path, (1.2e-12,) * 3, columns=1)
     assert post.main(["zout"]) == 1
     for path in tmp_path.iterdir():

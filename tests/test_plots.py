@@ -60,12 +60,12 @@ def write_noise(where, density=1e-12, channel=3e-12):
     write(where / "devices.txt", ["index", "gds_0", "w_0", "nf_0"], [[0, 1e-3, 1e-6, 1]])
 
 
-def write_zout(where, resistance=0.0):
+def write_zout(where, inductance=0.0):
     frequency = np.logspace(3, 9, 121)
     for code in post.ZOUT_CODES:
-        # A pin capacitance beside the loop's capacitive part, or a resistance across it
+        # A pin capacitance beside the loop's capacitive part, or an inductance across it
         omega = 2j * math.pi * frequency
-        admittance = omega * 1.2e-12 + omega * 0.2e-12 * code / (1 + omega / 2e6) + (1 / resistance if resistance else 0)
+        admittance = omega * 1.2e-12 + omega * 0.2e-12 * code / (1 + omega / 2e6) + (1 / (omega * inductance) if inductance else 0)
         write(where / f"zout{code}.txt", ["frequency", "admittance", "admittance"],
               np.column_stack([frequency, admittance.real, admittance.imag]))
 
@@ -182,9 +182,9 @@ def test_zout_curves_hold_every_code(tmp_path):
     assert impedance[0] == pytest.approx(1 / (2 * math.pi * 1e3 * (1.2e-12 + 51e-12)), rel=1e-3)
 
 
-def test_a_resistive_pin_fails(tmp_path, root, capsys):
+def test_an_inductive_pin_fails(tmp_path, root, capsys):
     write_runs(tmp_path)
-    write_zout(tmp_path / "zout" / "spec" / "zout" / "tt", resistance=10.0)
+    write_zout(tmp_path / "zout" / "spec" / "zout" / "tt", inductance=1e-9)
     assert run(tmp_path, tmp_path / "doc") == 1
     assert "not capacitive" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
