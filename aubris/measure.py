@@ -89,6 +89,34 @@ def compliance_pct(voltage, current, at=2.5, low=0.7, high=5.0):
     return 100.0 * deviation / reference
 
 
+def sweep_window(voltage, signal, low, high):
+    """The sweep's points between low and high, sorted by voltage, refusing a sweep that does not cover the span."""
+    voltage, signal = np.asarray(voltage, dtype=float), np.asarray(signal, dtype=float)
+    if voltage.shape != signal.shape or voltage.size < 2:
+        raise MeasureError("the signal has another length than the sweep, or fewer than two points")
+    if voltage.min() > low + 1e-6 or voltage.max() < high - 1e-6:
+        raise MeasureError(f"the sweep covers {voltage.min():.3g} to {voltage.max():.3g} V, not {low} to {high} V")
+    order = np.argsort(voltage)
+    voltage, signal = voltage[order], signal[order]
+    chosen = (voltage >= low - 1e-9) & (voltage <= high + 1e-9)
+    return voltage[chosen], signal[chosen]
+
+
+def motion(voltage, signal, low, high):
+    """Largest minus smallest value of a signal over low..high of a sweep, both ends interpolated."""
+    _, chosen = sweep_window(voltage, signal, low, high)
+    values = np.concatenate([chosen, [value_at(voltage, signal, low), value_at(voltage, signal, high)]])
+    return float(values.max() - values.min())
+
+
+def value_at(voltage, signal, at):
+    """A signal at one point of a sweep, interpolated, refusing a point outside the sweep."""
+    sweep_window(voltage, signal, at, at)
+    voltage, signal = np.asarray(voltage, dtype=float), np.asarray(signal, dtype=float)
+    order = np.argsort(voltage)
+    return float(np.interp(at, voltage[order], signal[order]))
+
+
 def loop_gain(h):
     """Loop gain T of a unity-feedback loop from its closed-loop response H = T / (1 + T)."""
     h = np.asarray(h, dtype=complex)

@@ -45,9 +45,19 @@ def dnl(where):
     show("fs_ma", 1e3 * currents[-1])
 
 
+COMP_LOW = 0.7
+COMP_HIGH = 5.0
+
+
 def comp(where):
-    table = measure.read_table(where / "comp.txt", ["pin", "current"])
-    show("dev_pct", abs(measure.compliance_pct(measure.single(table, "pin"), measure.single(table, "current"))))
+    table = measure.read_table(where / "comp.txt", ["pin", "current", "drains", "gate"])
+    pin, current, drains, gate = (measure.single(table, name) for name in ("pin", "current", "drains", "gate"))
+    show("dev_pct", abs(measure.compliance_pct(pin, current, low=COMP_LOW, high=COMP_HIGH)))
+
+    # Motion of the drains and vgate over the pin's range
+    show("drain_motion_mv", 1e3 * measure.motion(pin, drains, COMP_LOW, COMP_HIGH))
+    show("gate_motion_mv", 1e3 * measure.motion(pin, gate, COMP_LOW, COMP_HIGH))
+    show("drain_0v7_v", measure.value_at(pin, drains, COMP_LOW))
 
 
 def loop(where):

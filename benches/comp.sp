@@ -4,7 +4,11 @@ Aubris output compliance at code 255
 .include ../spice/aubris_core.spice
 
 * Options
+* With the cascode's gate amplifier a sweep point can take more than the
+* default 50 iterations. Each such point fell back to a transient operating
+* point, and the sweep ran past 30 minutes.
 .option reltol=1e-5 abstol=1e-13 vntol=1e-7
+.option itl1=500 itl2=500
 
 * Parameters
 .param code=255 trim_code=16 vout=2.5 ac_ref=0
@@ -12,17 +16,22 @@ Aubris output compliance at code 255
 * Bench and device under test
 .include core_bench.inc
 
+* Starting point of the cascode's gate, a gate-source voltage above the drains
+.nodeset v(xcore.drain)=0.48 v(xcore.vcasc)=1.3
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(iout) i(viout) @m.xcore.xbank.xm7_0.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xcore.xbank.xm7_0.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(iout) i(viout) v(xcore.drain) v(vgate) @m.xcore.xbank.xm7_0.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xcore.xbank.xm7_0.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * Sweep the laser's voltage past both ends of the range
 dc viout 0.66 5.04 0.02
 let pin = v(iout)
 let current = -i(viout)
-wrdata comp.txt pin current
+let drains = v(xcore.drain)
+let gate = v(vgate)
+wrdata comp.txt pin current drains gate
 
 * Report the MSB's impact-ionisation current at 5.0 V, from its first of 128 fingers
 let isub = @m.xcore.xbank.xm7_0.msky130_fd_pr__nfet_g5v0d10v5[isub]
