@@ -125,6 +125,32 @@ def loop_gain(h):
     return h / (1 - h)
 
 
+def check_follower(closed, tolerance=0.05):
+    """Refuse a closed-loop response that does not start at 1, since H / (1 - H) is then no loop gain."""
+    closed = np.asarray(closed, dtype=complex)
+    if closed.size == 0 or not abs(closed[0] - 1) <= tolerance:
+        start = f"{abs(closed[0]):.4g}" if closed.size else "nothing"
+        raise MeasureError(f"the closed-loop response starts at {start}, not within {tolerance} of 1")
+
+
+def separate_paths(first, first_source, second, second_source):
+    """Closed-loop response to the reference alone, and the side path, from two runs.
+
+    Each run gives the response of the drains to the reference (first, second) and vref_por over the
+    reference (first_source, second_source). A path from vref_por that bypasses the reference adds its
+    own transfer times the source ratio, so two runs that drive the two in different ratios give both.
+    """
+    first, first_source, second, second_source = (np.asarray(values, dtype=complex)
+                                                   for values in (first, first_source, second, second_source))
+    if not first.shape == first_source.shape == second.shape == second_source.shape:
+        raise MeasureError("the two runs have other lengths")
+    spread = first_source - second_source
+    if np.any(np.abs(spread) < 0.5 * np.maximum(np.abs(first_source), np.abs(second_source))):
+        raise MeasureError("the two runs drive vref_por and the reference in nearly the same ratio")
+    side = (first - second) / spread
+    return second - side * second_source, side
+
+
 def phase_margin(frequency, gain):
     """Phase margin in degrees at the first unity crossing of the loop gain, and that frequency."""
     frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=complex)

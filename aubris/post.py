@@ -70,6 +70,57 @@ def loop(where):
         yield margin
 
 
+CASC_CODES = (1, 128, 255)
+
+
+def transient_fallback(where):
+    """Refuse a run in which an operating point came from ngspice's transient fallback, which need not be settled."""
+    log = where / "run.log"
+    if not log.exists():
+        raise measure.MeasureError(f"{log}: missing")
+    if "Transient op started" in log.read_text(errors="replace"):
+        raise measure.MeasureError("an operating point fell back to ngspice's transient op, so the loop was linearized off its DC point")
+
+
+def casc_response(where, name, code):
+    """Frequency, closed-loop response and vref_por over the reference, from one file of benches/casc_loop.sp."""
+    path = where / f"{name}{code}.txt"
+    table = measure.read_table(path, ["frequency", "closed", "source"])
+    if len(table["closed"]) != 2 or len(table["source"]) != 2:
+        raise measure.MeasureError(f"{path} holds no real and imaginary parts")
+    (real, imaginary), (source_real, source_imaginary) = table["closed"], table["source"]
+    return table["frequency"][0], real + 1j * imaginary, source_real + 1j * source_imaginary
+
+
+def casc_loop(where):
+    transient_fallback(where)
+    margins, side_errors, probe_errors = [], [], []
+    for code in CASC_CODES:
+        frequency, driven, driven_source = casc_response(where, "casc_loop", code)
+        probed_frequency, probed, probed_source = casc_response(where, "casc_probe", code)
+        if not np.array_equal(frequency, probed_frequency):
+            raise measure.MeasureError(f"the two runs at code {code} have other frequencies")
+
+        # The reference's own response, with every path that bypasses it taken out
+        closed, _ = measure.separate_paths(driven, driven_source, probed, probed_source)
+        measure.check_follower(closed)
+        margin, crossing = measure.phase_margin(frequency, measure.loop_gain(closed))
+
+        # Margins read from each run alone, against the separated one
+        through_reference, _ = measure.phase_margin(frequency, measure.loop_gain(driven))
+        through_probe, _ = measure.phase_margin(frequency, measure.loop_gain(probed))
+        print(f"code {code}: {margin:.2f} deg at {crossing / 1e6:.3g} MHz; from vref_por alone {through_reference:.2f} deg, "
+              f"from the probe alone {through_probe:.2f} deg", flush=True)
+        show(f"pm{code}_deg", margin)
+        show(f"ugf{code}_mhz", crossing / 1e6)
+        margins.append(margin)
+        side_errors.append(through_reference - margin)
+        probe_errors.append(through_probe - margin)
+    show("pm_deg", min(margins))
+    show("vref_por_error_deg", measure.worst(side_errors)[0])
+    show("probe_error_deg", measure.worst(probe_errors)[0])
+
+
 LSB = 50e-6
 TRIM_LSB_MV = 0.32
 CODE_BITS = [f"code{k}" for k in range(7, -1, -1)]
@@ -764,7 +815,7 @@ def zout(where):
 FIGURES = {"dnl": dnl, "comp": comp, "top": top, "cal": cal, "noise": noise, "noise_ka": noise_ka, "r1": r1,
            "order": order, "code0": code0, "drift": drift,
            "latch_cal": latch_cal, "ramp": ramp, "late_ref": late_ref, "dropout": dropout, "disable": disable,
-           "pin": pin, "sag": sag, "kelvin": kelvin, "zout": zout}
+           "pin": pin, "sag": sag, "kelvin": kelvin, "zout": zout, "casc_loop": casc_loop}
 
 
 def main(argv=None):

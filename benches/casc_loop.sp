@@ -3,36 +3,54 @@ Aubris output cascode loop gain at codes 1, 128 and 255
 * Include
 .include ../spice/aubris_core.spice
 
+* Options
+* 101 iterations were needed at code 128 and 5.0 V, where ngspice's default
+* limit of 100 fell back to a transient operating point that had not settled.
+.option itl1=500
+
 * Parameters
-.param code=1 trim_code=16 vout=0.7 ac_ref=0
+* pin is the voltage on the pin itself. The drive adds back the stand-in's
+* 1 Ohm drop at 50 uA a code.
+.param code=1 trim_code=16 vout=0.7 ac_ref=0 pin=0.7
+.csparam pin = {pin}
 
 * Bench and device under test
 .include core_bench.inc
+
+* Starting point of the cascode's gate, a gate-source voltage above the drains
+.nodeset v(xcore.drain)=0.48 v(xcore.vcasc)=1.3
+
+* Current probe into the drain reference
+* A second excitation with vref_por quiet separates the drains' response to
+* the reference from every other path that vref_por takes to the drains.
+Iprobe 0 xcore.xcascode.reference dc 0 ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Closed-loop response from the drain reference to the drains
-* The reference is 2/5 of vref_por, so an AC source on vref_por drives it.
-alter @vref_por[acmag] = 1
-ac dec 20 1k 1g
-let closed = v(xcore.drain) / v(xcore.xcascode.reference)
-wrdata casc_loop1.txt closed
+foreach code 1 128 255
+  * Set the code and the pin
+  alter vcode dc = $code
+  let drive = pin + $code * 50e-6
+  alter viout dc = $&drive
 
-alterparam code=128
-reset
-alter @vref_por[acmag] = 1
-ac dec 20 1k 1g
-let closed = v(xcore.drain) / v(xcore.xcascode.reference)
-wrdata casc_loop128.txt closed
+  * Closed loop from the reference, driven through vref_por
+  alter @iprobe[acmag] = 0
+  alter @vref_por[acmag] = 1
+  ac dec 20 1k 1g
+  let closed = v(xcore.drain) / v(xcore.xcascode.reference)
+  let source = v(vref_por) / v(xcore.xcascode.reference)
+  wrdata casc_loop{$code}.txt closed source
 
-alterparam code=255
-reset
-alter @vref_por[acmag] = 1
-ac dec 20 1k 1g
-let closed = v(xcore.drain) / v(xcore.xcascode.reference)
-wrdata casc_loop255.txt closed
+  * The same, driven by the probe into the reference
+  alter @vref_por[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 20 1k 1g
+  let closed = v(xcore.drain) / v(xcore.xcascode.reference)
+  let source = v(vref_por) / v(xcore.xcascode.reference)
+  wrdata casc_probe{$code}.txt closed source
+end
 .endc
 .end

@@ -77,3 +77,114 @@ def test_post_comp_fails_without_the_drains(tmp_path, monkeypatch):
     comp_record(tmp_path, lambda pin: 0.48 + 0 * pin, lambda pin: 1.18 + 0 * pin, columns=("pin", "current", "drain", "gate"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["comp"]) == 1
+
+
+# Cascode loop
+
+FREQUENCY = np.logspace(3, 9, 121)
+
+
+def two_pole_loop(gain, first, second):
+    """A loop gain with its poles in Hz."""
+    s = 1j * FREQUENCY
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def expected_margin(gain, first, second):
+    """Margin and crossing of a two-pole loop, solved on a fine grid."""
+    frequency = np.logspace(3, 9, 200001)
+    magnitude = gain / np.sqrt((1 + (frequency / first) ** 2) * (1 + (frequency / second) ** 2))
+    crossing = frequency[np.argmin(np.abs(magnitude - 1))]
+    return 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second)), crossing
+
+
+def casc_record(folder, seconds, side=1e-3, log="Doing analysis\n", skip=None):
+    """Both runs of benches/casc_loop.sp for loops with the given second poles at codes 1, 128 and 255.
+
+    The side path adds side / (1 + jf / 2 MHz) volts on the drains per volt of vref_por. The vref_por run
+    drives vref_por 2.5 times the reference at low frequency and more above the reference's 1.8 MHz pole.
+    """
+    s = 1j * FREQUENCY
+    path = side / (1 + s / 2e6)
+    for code, second in zip(post.CASC_CODES, seconds):
+        closed = two_pole_loop(1e4, 1e3, second)
+        closed = closed / (1 + closed)
+        for name, source in (("casc_loop", 2.5 * (1 + s / 1.8e6)), ("casc_probe", 0.002 + 0 * s)):
+            if (name, code) == skip:
+                continue
+            response = closed + path * source
+            write(folder / f"{name}{code}.txt", ["frequency", "closed", "closed", "source", "source"],
+                  np.column_stack([FREQUENCY, response.real, response.imag, source.real, source.imag]))
+    (folder / "run.log").write_text(log)
+
+
+def test_separate_paths_recovers_the_loop_in_either_order():
+    s = 1j * FREQUENCY
+    closed = two_pole_loop(1e4, 1e3, 30e6)
+    closed = closed / (1 + closed)
+    side = 3e-3 / (1 + s / 1e7)
+    driven, probed = 2.5 * (1 + s / 1e7), 0.002 + 0 * s
+    for first, second in ((driven, probed), (probed, driven)):
+        found, path = measure.separate_paths(closed + side * first, first, closed + side * second, second)
+        assert np.allclose(found, closed, rtol=1e-9, atol=1e-12)
+        assert np.allclose(path, side, rtol=1e-9, atol=1e-15)
+
+
+def test_separate_paths_refuses_runs_that_drive_alike():
+    closed = np.full(5, 0.9 + 0j)
+    with pytest.raises(measure.MeasureError):
+        measure.separate_paths(closed, np.full(5, 2.5), closed, np.full(5, 2.4))
+    with pytest.raises(measure.MeasureError):
+        measure.separate_paths(closed, np.full(5, 2.5), closed[:4], np.full(4, 0.002))
+
+
+def test_follower_check():
+    measure.check_follower(np.array([0.9999 + 0.001j, 0.5]))
+    with pytest.raises(measure.MeasureError):
+        measure.check_follower(np.array([0.5 + 0j, 0.4]))
+    with pytest.raises(measure.MeasureError):
+        measure.check_follower(np.array([2.0 + 0j, 0.4]))
+
+
+@pytest.mark.parametrize("seconds", [(3e6, 20e6, 60e6), (60e6, 20e6, 3e6)])
+def test_post_casc_loop_known_answer_in_either_order(tmp_path, monkeypatch, capsys, seconds):
+    casc_record(tmp_path, seconds, side=1e-2)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["casc_loop"]) == 0
+    found = figures(capsys)
+    for code, pole in zip(post.CASC_CODES, seconds):
+        margin, crossing = expected_margin(1e4, 1e3, pole)
+        assert found[f"pm{code}_deg"] == pytest.approx(margin, abs=0.3)
+        assert found[f"ugf{code}_mhz"] == pytest.approx(crossing / 1e6, rel=0.02)
+    worst, _ = expected_margin(1e4, 1e3, 3e6)
+    assert found["pm_deg"] == pytest.approx(worst, abs=0.3)
+    assert abs(found["probe_error_deg"]) < 0.01
+    # The vref_por run alone is off by the side path
+    assert abs(found["vref_por_error_deg"]) > 0.1
+
+
+def test_post_casc_loop_side_path_sign():
+    # A side path of either sign shifts the vref_por reading the other way, and the figure keeps the sign
+    errors = []
+    for side in (3e-3, -3e-3):
+        s = 1j * FREQUENCY
+        closed = two_pole_loop(1e4, 1e3, 20e6)
+        closed = closed / (1 + closed)
+        driven = closed + side / (1 + s / 2e6) * 2.5 * (1 + s / 1.8e6)
+        errors.append(measure.phase_margin(FREQUENCY, measure.loop_gain(driven))[0]
+                      - measure.phase_margin(FREQUENCY, measure.loop_gain(closed))[0])
+    assert errors[0] * errors[1] < 0
+
+
+def test_post_casc_loop_fails_on_a_fallback_or_a_missing_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    poles = [20e6] * 3
+    casc_record(tmp_path, poles, log="Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert post.main(["casc_loop"]) == 1
+    casc_record(tmp_path, poles)
+    (tmp_path / "run.log").unlink()
+    assert post.main(["casc_loop"]) == 1
+    for path in tmp_path.iterdir():
+        path.unlink()
+    casc_record(tmp_path, poles, skip=("casc_probe", 255))
+    assert post.main(["casc_loop"]) == 1
