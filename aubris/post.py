@@ -782,6 +782,77 @@ def kelvin(where):
     show("ground_mv", 1e3 * measure.mean_between(time, ground, finish - 0.9e-6, finish - 0.1e-6))
 
 
+def casc_start(where):
+    names = ["source", "ready", "pin_voltage", "sink", "replica"]
+    table = measure.read_table(where / "casc_start.txt", ["time", *names])
+    time = table["time"][0]
+    source, ready, pin_voltage, sink, replica = (measure.single(table, name) for name in names)
+    finish = float(time[-1])
+
+    # Power-up to ready, and the current before it
+    start = measure.first_crossing(time, source, min(2.97, corner_value("VDD")) - 1e-6)
+    released = measure.first_crossing(time, ready, 0.5 * corner_value("DVDD"))
+    show("ready_us", 1e6 * (released - start))
+    show("iout_before_ua", 1e6 * peak_before(time, sink, released))
+
+    # Full scale against the unit resistor, the peak above it and the settling from ready
+    # The peak's window holds the final one, so the peak is never below the final current.
+    full, error = full_scale(time, sink, replica, finish)
+    peak = measure.peak_above(time, sink, full, float(time[0]), finish - 0.1e-6)
+    settle, done = measure.settling(time, sink, full, 0.01 * full, released, finish - 0.9e-6)
+    if not done:
+        raise measure.MeasureError("iout does not settle within 1 % before the final window")
+    settle -= released
+    print(f"start at {1e6 * released:.4g} us: peak {peak / LSB:.3g} LSB above {1e3 * full:.5g} mA, "
+          f"within 1 % after {1e6 * settle:.3g} us", flush=True)
+    show("fs_ma", 1e3 * full)
+    show("fs_error_pct", error)
+    show("peak_lsb", peak / LSB)
+    show("settle_us", 1e6 * settle)
+    show("pin_low_v", float(min(pin_voltage[time >= released])))
+
+
+# Steps of benches/casc_step.sp, each from code 0
+CASC_STEP_CODES = (1, 255)
+
+
+def casc_step(where):
+    names = ["code", "sink", "replica"]
+    table = measure.read_table(where / "casc_step.txt", ["time", *names])
+    time = table["time"][0]
+    code, sink, replica = (measure.single(table, name) for name in names)
+    finish = float(time[-1])
+
+    # Read the schedule from the code level, each step running until the code leaves it
+    rises = measure.crossings(time, code, 0.5)
+    falls = measure.crossings(time, code, 0.5, rising=False)
+    if len(rises) != len(CASC_STEP_CODES):
+        raise measure.MeasureError(f"the code rises from 0 {len(rises)} times, not {len(CASC_STEP_CODES)}")
+    peaks = []
+    for expected, rise in zip(CASC_STEP_CODES, rises):
+        until = min([fall for fall in falls if fall > rise] + [finish])
+        reached = int(round(float(max(measure.window(time, code, rise, until)))))
+        if reached != expected:
+            raise measure.MeasureError(f"the step at {1e6 * rise:.4g} us reaches code {reached}, not {expected}")
+
+        # Current at the end of the step, its peak and its settling from the edge
+        # The peak's window holds the final one and stops short of the next edge.
+        final = measure.mean_between(time, sink, until - 0.9e-6, until - 0.1e-6)
+        target = expected * measure.mean_between(time, replica, until - 0.9e-6, until - 0.1e-6)
+        peak = measure.peak_above(time, sink, final, rise, until - 0.1e-6)
+        settle, done = measure.settling(time, sink, final, 0.01 * final, rise, until - 0.9e-6)
+        if not done:
+            raise measure.MeasureError(f"iout does not settle within 1 % after the step to code {expected}")
+        settle -= rise
+        print(f"step 0 to {expected} at {1e6 * rise:.4g} us: peak {peak / LSB:.3g} LSB above {1e6 * final:.5g} uA, "
+              f"within 1 % after {1e6 * settle:.3g} us", flush=True)
+        show(f"peak{expected}_lsb", peak / LSB)
+        show(f"settle{expected}_us", 1e6 * settle)
+        show(f"i{expected}_error_pct", 100 * (final - target) / target)
+        peaks.append(peak)
+    show("peak_lsb", max(peaks) / LSB)
+
+
 ZOUT_CODES = (1, 128, 255)
 # At codes 128 and 255 the loop's part of the admittance is as large as the
 # capacitance's up to about 100 MHz, so the pin's capacitance is read at 1 GHz.
@@ -815,7 +886,8 @@ def zout(where):
 FIGURES = {"dnl": dnl, "comp": comp, "top": top, "cal": cal, "noise": noise, "noise_ka": noise_ka, "r1": r1,
            "order": order, "code0": code0, "drift": drift,
            "latch_cal": latch_cal, "ramp": ramp, "late_ref": late_ref, "dropout": dropout, "disable": disable,
-           "pin": pin, "sag": sag, "kelvin": kelvin, "zout": zout, "casc_loop": casc_loop}
+           "pin": pin, "sag": sag, "kelvin": kelvin, "zout": zout, "casc_loop": casc_loop,
+           "casc_start": casc_start, "casc_step": casc_step}
 
 
 def main(argv=None):

@@ -188,3 +188,90 @@ def test_post_casc_loop_fails_on_a_fallback_or_a_missing_run(tmp_path, monkeypat
         path.unlink()
     casc_record(tmp_path, poles, skip=("casc_probe", 255))
     assert post.main(["casc_loop"]) == 1
+
+
+# Start-up
+
+def settle_wave(time, begin, level, peak, tau=0.3e-6):
+    """A current that rises at begin to level with an overshoot of peak that decays."""
+    after = np.clip(time - begin, 0, None)
+    wave = level * (1 - np.exp(-after / 10e-9)) + peak * (after / tau) * np.exp(1 - after / tau)
+    return np.where(time >= begin, wave, 0.0)
+
+
+def start_record(folder, peak=0.4 * LSB, error_pct=0.2, ready_at=27.7e-6, before=0.0, end=36e-6, drift=0.0):
+    time = np.linspace(0, end, 14401)
+    source = np.clip((time - 0.5e-6) * 0.33e6, 0, 3.3)
+    ready = np.where(time > ready_at, 1.8, 0.0)
+    full = 255 * UNIT * (1 + error_pct / 100)
+    sink = settle_wave(time, ready_at, full, peak)
+    sink[np.abs(time - 12e-6) < 0.05e-6] = before
+    # A current still moving, by drift of full scale a microsecond from 30 us
+    sink *= 1 + drift * np.clip(time - 30e-6, 0, None) / 1e-6
+    pin = 0.7 + 255 * LSB - sink
+    write(folder / "casc_start.txt", ["time", "source", "ready", "pin_voltage", "sink", "replica"],
+          np.column_stack([time, source, ready, pin, sink, np.full_like(time, UNIT)]))
+
+
+@pytest.mark.parametrize("error_pct", [0.2, -0.5])
+def test_post_casc_start_known_answer(corner, capsys, error_pct):
+    start_record(corner, peak=0.4 * LSB, error_pct=error_pct, before=2e-6)
+    assert post.main(["casc_start"]) == 0
+    found = figures(capsys)
+    assert found["fs_error_pct"] == pytest.approx(error_pct, abs=1e-3)
+    assert found["peak_lsb"] == pytest.approx(0.4, abs=0.01)
+    assert found["ready_us"] == pytest.approx(1e6 * (27.7e-6 - (0.5e-6 + 2.97 / 0.33e6)), abs=0.02)
+    assert found["iout_before_ua"] == pytest.approx(2.0, rel=1e-6)
+    # The 20 uA overshoot is inside 1 % of 12.8 mA, so the rise alone sets the settling, 10 ns x ln 100
+    assert found["settle_us"] == pytest.approx(0.046, abs=0.006)
+
+
+def test_post_casc_start_overshoot_sets_the_settling(corner, capsys):
+    # 3 LSB decays below 1 % (128 uA) once x exp(1 - x) < 0.853, x = 1.67 in units of 0.3 us
+    start_record(corner, peak=3 * LSB)
+    assert post.main(["casc_start"]) == 0
+    found = figures(capsys)
+    assert found["peak_lsb"] == pytest.approx(3.0, abs=0.01)
+    assert found["settle_us"] == pytest.approx(0.3 * 1.67, abs=0.01)
+
+
+def test_post_casc_start_fails_without_ready_or_when_unsettled(corner):
+    start_record(corner, ready_at=40e-6)
+    assert post.main(["casc_start"]) == 1
+    start_record(corner, drift=0.05)
+    assert post.main(["casc_start"]) == 1
+
+
+def step_record(folder, peaks=(0.3, 0.8), errors=(1.0, -0.2), end=36e-6, reach=255):
+    time = np.linspace(0, end, 14401)
+    code = np.interp(time, [0, 4e-6, 4.005e-6, 14e-6, 14.005e-6, 26e-6, 26.005e-6, end], [0, 0, 1, 1, 0, 0, reach, reach])
+    sink = np.zeros_like(time)
+    for (rise, fall), level, peak, error in zip(((4e-6, 14e-6), (26e-6, end + 1)), (1, 255), peaks, errors):
+        wave = settle_wave(time, rise, level * UNIT * (1 + error / 100), peak * LSB)
+        sink += np.where(time < fall, wave, 0.0)
+    write(folder / "casc_step.txt", ["time", "code", "sink", "replica"],
+          np.column_stack([time, code, sink, np.full_like(time, UNIT)]))
+
+
+@pytest.mark.parametrize("peaks", [(0.3, 0.8), (0.8, 0.3)])
+def test_post_casc_step_known_answer_in_either_order(corner, capsys, peaks):
+    step_record(corner, peaks=peaks)
+    assert post.main(["casc_step"]) == 0
+    found = figures(capsys)
+    assert found["peak1_lsb"] == pytest.approx(peaks[0], abs=0.01)
+    assert found["peak255_lsb"] == pytest.approx(peaks[1], abs=0.01)
+    assert found["peak_lsb"] == pytest.approx(0.8, abs=0.01)
+    assert found["i1_error_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert found["i255_error_pct"] == pytest.approx(-0.2, abs=1e-3)
+    # At code 1 the overshoot must decay to 0.5 uA, at code 255 the rise alone sets the settling
+    assert found["settle255_us"] == pytest.approx(0.046, abs=0.006)
+    assert 1.0 < found["settle1_us"] < 2.5
+
+
+def test_post_casc_step_fails_on_a_wrong_schedule_or_column(corner):
+    step_record(corner, reach=128)
+    assert post.main(["casc_step"]) == 1
+    step_record(corner)
+    text = (corner / "casc_step.txt").read_text()
+    (corner / "casc_step.txt").write_text(text.replace("replica", "unit", 1))
+    assert post.main(["casc_step"]) == 1
