@@ -113,6 +113,13 @@ def at_voltage(voltage, values, at, tolerance=0.02):
     voltage, values = swept(voltage, values, at, at, tolerance)
     return float(np.interp(at, voltage, values))
 
+def motion(voltage, signal, low, high):
+    """Largest minus smallest value of a signal over low..high of a sweep, both ends interpolated."""
+    voltage, signal = swept(voltage, signal, low, high, tolerance=1e-6)
+    chosen = (voltage >= low - 1e-9) & (voltage <= high + 1e-9)
+    values = np.concatenate([signal[chosen], np.interp([low, high], voltage, signal)])
+    return float(values.max() - values.min())
+
 
 def loop_gain(h):
     """Loop gain T of a unity-feedback loop from its closed-loop response H = T / (1 + T)."""
@@ -120,6 +127,32 @@ def loop_gain(h):
     if np.any(np.abs(1 - h) == 0):
         raise MeasureError("the closed-loop response is exactly 1")
     return h / (1 - h)
+
+
+def check_follower(closed, tolerance=0.05):
+    """Refuse a closed-loop response that does not start at 1, since H / (1 - H) is then no loop gain."""
+    closed = np.asarray(closed, dtype=complex)
+    if closed.size == 0 or not abs(closed[0] - 1) <= tolerance:
+        start = f"{abs(closed[0]):.4g}" if closed.size else "nothing"
+        raise MeasureError(f"the closed-loop response starts at {start}, not within {tolerance} of 1")
+
+
+def separate_paths(first, first_source, second, second_source):
+    """Closed-loop response to the reference alone, and the side path, from two runs.
+
+    Each run gives the response of the drains to the reference (first, second) and vref_por over the
+    reference (first_source, second_source). A path from vref_por that bypasses the reference adds its
+    own transfer times the source ratio, so two runs that drive the two in different ratios give both.
+    """
+    first, first_source, second, second_source = (np.asarray(values, dtype=complex)
+                                                   for values in (first, first_source, second, second_source))
+    if not first.shape == first_source.shape == second.shape == second_source.shape:
+        raise MeasureError("the two runs have other lengths")
+    spread = first_source - second_source
+    if np.any(np.abs(spread) < 0.5 * np.maximum(np.abs(first_source), np.abs(second_source))):
+        raise MeasureError("the two runs drive vref_por and the reference in nearly the same ratio")
+    side = (first - second) / spread
+    return second - side * second_source, side
 
 
 def phase_margin(frequency, gain):

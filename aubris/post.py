@@ -45,9 +45,19 @@ def dnl(where):
     show("fs_ma", 1e3 * currents[-1])
 
 
+COMP_LOW = 0.7
+COMP_HIGH = 5.0
+
+
 def comp(where):
-    table = measure.read_table(where / "comp.txt", ["pin", "current"])
-    show("dev_pct", abs(measure.compliance_pct(measure.single(table, "pin"), measure.single(table, "current"))))
+    table = measure.read_table(where / "comp.txt", ["pin", "current", "drains", "gate"])
+    pin, current, drains, gate = (measure.single(table, name) for name in ("pin", "current", "drains", "gate"))
+    show("dev_pct", abs(measure.compliance_pct(pin, current, low=COMP_LOW, high=COMP_HIGH)))
+
+    # Motion of the drains and vgate over the pin's range
+    show("drain_motion_mv", 1e3 * measure.motion(pin, drains, COMP_LOW, COMP_HIGH))
+    show("gate_motion_mv", 1e3 * measure.motion(pin, gate, COMP_LOW, COMP_HIGH))
+    show("drain_0v7_v", measure.at_voltage(pin, drains, COMP_LOW, tolerance=1e-6))
 
 
 def loop(where):
@@ -58,6 +68,57 @@ def loop(where):
         show(f"pm{code}_deg", margin)
         show(f"ugf{code}_mhz", crossing / 1e6)
         yield margin
+
+
+CASC_CODES = (1, 128, 255)
+
+
+def transient_fallback(where):
+    """Refuse a run in which an operating point came from ngspice's transient fallback, which need not be settled."""
+    log = where / "run.log"
+    if not log.exists():
+        raise measure.MeasureError(f"{log}: missing")
+    if "Transient op started" in log.read_text(errors="replace"):
+        raise measure.MeasureError("an operating point fell back to ngspice's transient op, so the loop was linearized off its DC point")
+
+
+def casc_response(where, name, code):
+    """Frequency, closed-loop response and vref_por over the reference, from one file of benches/casc_loop.sp."""
+    path = where / f"{name}{code}.txt"
+    table = measure.read_table(path, ["frequency", "closed", "source"])
+    if len(table["closed"]) != 2 or len(table["source"]) != 2:
+        raise measure.MeasureError(f"{path} holds no real and imaginary parts")
+    (real, imaginary), (source_real, source_imaginary) = table["closed"], table["source"]
+    return table["frequency"][0], real + 1j * imaginary, source_real + 1j * source_imaginary
+
+
+def casc_loop(where):
+    transient_fallback(where)
+    margins, side_errors, probe_errors = [], [], []
+    for code in CASC_CODES:
+        frequency, driven, driven_source = casc_response(where, "casc_loop", code)
+        probed_frequency, probed, probed_source = casc_response(where, "casc_probe", code)
+        if not np.array_equal(frequency, probed_frequency):
+            raise measure.MeasureError(f"the two runs at code {code} have other frequencies")
+
+        # The reference's own response, with every path that bypasses it taken out
+        closed, _ = measure.separate_paths(driven, driven_source, probed, probed_source)
+        measure.check_follower(closed)
+        margin, crossing = measure.phase_margin(frequency, measure.loop_gain(closed))
+
+        # Margins read from each run alone, against the separated one
+        through_reference, _ = measure.phase_margin(frequency, measure.loop_gain(driven))
+        through_probe, _ = measure.phase_margin(frequency, measure.loop_gain(probed))
+        print(f"code {code}: {margin:.2f} deg at {crossing / 1e6:.3g} MHz; from vref_por alone {through_reference:.2f} deg, "
+              f"from the probe alone {through_probe:.2f} deg", flush=True)
+        show(f"pm{code}_deg", margin)
+        show(f"ugf{code}_mhz", crossing / 1e6)
+        margins.append(margin)
+        side_errors.append(through_reference - margin)
+        probe_errors.append(through_probe - margin)
+    show("pm_deg", min(margins))
+    show("vref_por_error_deg", measure.worst(side_errors)[0])
+    show("probe_error_deg", measure.worst(probe_errors)[0])
 
 
 LSB = 50e-6
@@ -739,6 +800,77 @@ def unpowered(where):
     show("junction_5v_na", 1e9 * measure.at_voltage(pin_voltage, junction, PIN_RAMP_HIGH))
 
 
+def casc_start(where):
+    names = ["source", "ready", "pin_voltage", "sink", "replica"]
+    table = measure.read_table(where / "casc_start.txt", ["time", *names])
+    time = table["time"][0]
+    source, ready, pin_voltage, sink, replica = (measure.single(table, name) for name in names)
+    finish = float(time[-1])
+
+    # Power-up to ready, and the current before it
+    start = measure.first_crossing(time, source, min(2.97, corner_value("VDD")) - 1e-6)
+    released = measure.first_crossing(time, ready, 0.5 * corner_value("DVDD"))
+    show("ready_us", 1e6 * (released - start))
+    show("iout_before_ua", 1e6 * peak_before(time, sink, released))
+
+    # Full scale against the unit resistor, the peak above it and the settling from ready
+    # The peak's window holds the final one, so the peak is never below the final current.
+    full, error = full_scale(time, sink, replica, finish)
+    peak = measure.peak_above(time, sink, full, float(time[0]), finish - 0.1e-6)
+    settle, done = measure.settling(time, sink, full, 0.01 * full, released, finish - 0.9e-6)
+    if not done:
+        raise measure.MeasureError("iout does not settle within 1 % before the final window")
+    settle -= released
+    print(f"start at {1e6 * released:.4g} us: peak {peak / LSB:.3g} LSB above {1e3 * full:.5g} mA, "
+          f"within 1 % after {1e6 * settle:.3g} us", flush=True)
+    show("fs_ma", 1e3 * full)
+    show("fs_error_pct", error)
+    show("peak_lsb", peak / LSB)
+    show("settle_us", 1e6 * settle)
+    show("pin_low_v", float(min(pin_voltage[time >= released])))
+
+
+# Steps of benches/casc_step.sp, each from code 0
+CASC_STEP_CODES = (1, 255)
+
+
+def casc_step(where):
+    names = ["code", "sink", "replica"]
+    table = measure.read_table(where / "casc_step.txt", ["time", *names])
+    time = table["time"][0]
+    code, sink, replica = (measure.single(table, name) for name in names)
+    finish = float(time[-1])
+
+    # Read the schedule from the code level, each step running until the code leaves it
+    rises = measure.crossings(time, code, 0.5)
+    falls = measure.crossings(time, code, 0.5, rising=False)
+    if len(rises) != len(CASC_STEP_CODES):
+        raise measure.MeasureError(f"the code rises from 0 {len(rises)} times, not {len(CASC_STEP_CODES)}")
+    peaks = []
+    for expected, rise in zip(CASC_STEP_CODES, rises):
+        until = min([fall for fall in falls if fall > rise] + [finish])
+        reached = int(round(float(max(measure.window(time, code, rise, until)))))
+        if reached != expected:
+            raise measure.MeasureError(f"the step at {1e6 * rise:.4g} us reaches code {reached}, not {expected}")
+
+        # Current at the end of the step, its peak and its settling from the edge
+        # The peak's window holds the final one and stops short of the next edge.
+        final = measure.mean_between(time, sink, until - 0.9e-6, until - 0.1e-6)
+        target = expected * measure.mean_between(time, replica, until - 0.9e-6, until - 0.1e-6)
+        peak = measure.peak_above(time, sink, final, rise, until - 0.1e-6)
+        settle, done = measure.settling(time, sink, final, 0.01 * final, rise, until - 0.9e-6)
+        if not done:
+            raise measure.MeasureError(f"iout does not settle within 1 % after the step to code {expected}")
+        settle -= rise
+        print(f"step 0 to {expected} at {1e6 * rise:.4g} us: peak {peak / LSB:.3g} LSB above {1e6 * final:.5g} uA, "
+              f"within 1 % after {1e6 * settle:.3g} us", flush=True)
+        show(f"peak{expected}_lsb", peak / LSB)
+        show(f"settle{expected}_us", 1e6 * settle)
+        show(f"i{expected}_error_pct", 100 * (final - target) / target)
+        peaks.append(peak)
+    show("peak_lsb", max(peaks) / LSB)
+
+
 ZOUT_CODES = (1, 128, 255)
 # At codes 128 and 255 the loop's part of the admittance is as large as the
 # capacitance's up to about 100 MHz, so the pin's capacitance is read at 1 GHz.
@@ -778,7 +910,8 @@ def zout(where):
 FIGURES = {"dnl": dnl, "comp": comp, "top": top, "cal": cal, "noise": noise, "noise_ka": noise_ka, "r1": r1,
            "order": order, "code0": code0, "drift": drift,
            "latch_cal": latch_cal, "ramp": ramp, "late_ref": late_ref, "dropout": dropout, "disable": disable,
-           "pin": pin, "sag": sag, "kelvin": kelvin, "unpowered": unpowered, "zout": zout}
+           "pin": pin, "sag": sag, "kelvin": kelvin, "unpowered": unpowered, "zout": zout, "casc_loop": casc_loop,
+           "casc_start": casc_start, "casc_step": casc_step}
 
 
 def main(argv=None):
