@@ -5,7 +5,7 @@ CONFIG := signoff/aubris.toml
 BENCH ?= top
 CORNER ?= tt
 
-.PHONY: all setup gmid test bench run signoff pending clean
+.PHONY: all setup gmid test bench run signoff pending convergence clean
 
 all: rtl gmid layout pex
 
@@ -44,6 +44,11 @@ signoff: setup rtl pex
 
 pending:
 	@cat signoff/pending
+
+# Count the gmin and source stepping notes in a run folder's logs, bench by bench
+convergence:
+	@test -n "$(DIR)" || { echo "usage: make convergence DIR=FOLDER"; exit 2; }
+	python3 -m aubris.convergence $(DIR)
 
 clean:
 	rm -rf build
