@@ -20,6 +20,9 @@ PROGRESS = ("Dynamic gmin stepping completed", "True gmin stepping completed", "
 NOTE = re.compile(r"(?:Note|Warning|Error):\s*(.*?)\s*$")
 ABOUT_STEPPING = re.compile(r"gmin|stepping|source step|transient op", re.IGNORECASE)
 NGSPICE = re.compile(r"(?m)^Circuit: ")
+ABORTED = re.compile(r"Simulation interrupted due to error|simulation\(s\) aborted|no simulations run|"
+                     r"operating point could not be simulated")
+FINISHED = re.compile(r"(?m)^Note: Simulation executed from \.control section")
 
 
 class ConvergenceError(Exception):
@@ -34,6 +37,7 @@ class Count:
     failed: int = 0
     runs: int = 0
     stepped: list = field(default_factory=list)
+    broken: list = field(default_factory=list)
 
     def add(self, other):
         self.gmin += other.gmin
@@ -42,6 +46,7 @@ class Count:
         self.failed += other.failed
         self.runs += other.runs
         self.stepped += other.stepped
+        self.broken += other.broken
 
     @property
     def steps(self):
@@ -93,9 +98,16 @@ def count_run(folder):
     found = Count(runs=1)
     simulated = False
     for path, text in texts.items():
-        if NGSPICE.search(text):
-            simulated = True
+        if not NGSPICE.search(text):
+            continue
+        simulated = True
         found.add(count_text(text, str(path)))
+
+        # An aborted or cut log undercounts, so name it
+        if ABORTED.search(text):
+            found.broken.append((path, "aborted"))
+        elif not FINISHED.search(text):
+            found.broken.append((path, "unfinished"))
     found.runs = 1
     if found.steps or found.failed:
         found.stepped = [(folder, found.gmin, found.source, found.optran, found.failed)]
@@ -135,6 +147,9 @@ def table(counts, without, root):
     lines.append(f"{'all':12s} {total.runs:5d} {total.gmin:6d} {total.source:6d} {total.optran:6d} {total.failed:6d}")
     if without:
         lines.append(f"no ngspice log: {', '.join(without)}")
+    if total.broken:
+        lines.append("logs that count short:")
+        lines += [f"  {path.relative_to(root)}: {state}" for path, state in total.broken]
     if total.stepped:
         lines.append("runs that stepped (gmin, source, optran, failed):")
         lines += [f"  {folder.relative_to(root)}: {gmin} {source} {optran} {failed}"
@@ -155,7 +170,7 @@ def main(argv=None):
         sys.stderr.write(f"aubris.convergence: {error}\n")
         return 1
     print(table(counts, without, root))
-    return 0
+    return 1 if any(found.broken for found in counts.values()) else 0
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ from aubris import convergence
 
 HEAD = "Circuit: * aubris bench\n\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\nUsing SPARSE 1.3 as Direct Linear Solver\n"
 DYNAMIC = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+END = "Note: Simulation executed from .control section \n"
 LADDER = """Warning: singular matrix:  check node xcore.drain
 
 Note: Starting dynamic gmin stepping
@@ -21,7 +22,7 @@ Note: Transient op finished successfully
 
 def run(folder, text, deck=True, extra=None):
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(text)
+    (folder / "run.log").write_text(text + END if "Circuit:" in text else text)
     if deck:
         (folder / "run.sp").write_text("bench\n.end\n")
     for name, body in (extra or {}).items():
@@ -99,7 +100,7 @@ def test_samples_in_nested_run_folders(tmp_path):
 
 def test_a_command_bench_counts_the_logs_of_its_decks(tmp_path):
     run(tmp_path / "spec/model/tt", "model: simulating steps\n", deck=False,
-        extra={"steps.log": HEAD + DYNAMIC, "core.log": HEAD + LADDER})
+        extra={"steps.log": HEAD + DYNAMIC + END, "core.log": HEAD + LADDER + END})
     counts, _ = convergence.count_folder(tmp_path)
     assert (counts["model"].gmin, counts["model"].source, counts["model"].failed) == (3, 1, 3)
 
@@ -116,6 +117,21 @@ def test_a_deck_whose_log_has_no_circuit_fails(tmp_path):
     run(tmp_path / "spec/dnl/tt", "")
     with pytest.raises(convergence.ConvergenceError, match="no ngspice circuit"):
         convergence.count_folder(tmp_path)
+
+
+def test_an_aborted_deck_is_named_and_fails(tmp_path, capsys):
+    run(tmp_path / "spec/cosim/tt", HEAD + "Too few parameters\n    Simulation interrupted due to error!\n")
+    run(tmp_path / "spec/ota/tt", HEAD + DYNAMIC)
+    assert convergence.main([str(tmp_path)]) == 1
+    assert "spec/cosim/tt/run.log: aborted" in capsys.readouterr().out
+
+
+def test_a_log_cut_short_is_named_and_still_counted(tmp_path, capsys):
+    folder = run(tmp_path / "spec/dnl/ss_cold_s3", HEAD)
+    (folder / "run.log").write_text(HEAD + DYNAMIC * 4 + "Note: Starting dynamic gmin stepping\n")
+    assert convergence.main([str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "dnl              1      5" in out and "run.log: unfinished" in out
 
 
 def test_a_bench_without_run_logs_fails(tmp_path):
