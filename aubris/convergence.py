@@ -81,20 +81,20 @@ def count_text(text, name="log"):
 
 
 def count_run(folder):
-    """Counts of one run folder, from its run.log and the logs of the decks that a command bench ran there."""
-    log = folder / "run.log"
-    if not log.is_file():
-        raise ConvergenceError(f"{folder}: no run.log")
-    logs = [log] + sorted(path for path in folder.glob("*.log") if path.name != "run.log")
+    """Counts of one run folder, from a deck's run.log, or a command bench's command.log and the logs of its decks."""
+    logs = [path for path in (folder / "run.log", folder / "command.log") if path.is_file()]
+    if not logs:
+        raise ConvergenceError(f"{folder}: neither run.log nor command.log")
+    logs += sorted(path for path in folder.glob("*.log") if path not in logs)
     texts = {}
     for path in logs:
         try:
             texts[path] = path.read_text(errors="strict")
         except (OSError, UnicodeDecodeError) as error:
             raise ConvergenceError(f"{path}: unreadable ({error})") from error
-    deck = (folder / "run.sp").is_file()
-    if deck and not NGSPICE.search(texts[log]):
-        raise ConvergenceError(f"{log}: the deck's log holds no ngspice circuit")
+    deck = folder / "run.sp"
+    if deck.is_file() and not NGSPICE.search(texts.get(folder / "run.log", "")):
+        raise ConvergenceError(f"{folder / 'run.log'}: the deck's log holds no ngspice circuit")
     found = Count(runs=1)
     simulated = False
     for path, text in texts.items():
@@ -121,9 +121,10 @@ def count_folder(root):
         raise ConvergenceError(f"{root}: no spec folder")
     counts, without = {}, []
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        folders = sorted({path.parent for path in bench.rglob("run.log")})
+        marks = ("run.log", "command.log", "run.sp", "run.log.cmd", "command.log.cmd")
+        folders = sorted({path.parent for name in marks for path in bench.rglob(name)})
         if not folders:
-            raise ConvergenceError(f"{bench}: no run.log in any run folder")
+            raise ConvergenceError(f"{bench}: no run.log or command.log in any run folder")
         total, simulated = Count(), False
         for folder in folders:
             found, ran = count_run(folder)

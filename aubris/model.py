@@ -194,7 +194,11 @@ def simulate(folder, name, body, names, minutes=5):
     print(f"model: simulating {name}", file=sys.stderr, flush=True)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
+    except subprocess.TimeoutExpired as expired:
+        # Keep what ngspice printed before the time-out, its stepping notes among it
+        partial = [part.decode(errors="replace") if isinstance(part, bytes) else part or ""
+                   for part in (expired.stdout, expired.stderr)]
+        (folder / f"{name}.log").write_text("".join(partial))
         raise SimulationError(f"{name}.sp ran longer than {minutes} minutes") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)

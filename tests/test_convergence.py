@@ -20,9 +20,9 @@ Note: Transient op finished successfully
 """
 
 
-def run(folder, text, deck=True, extra=None):
+def run(folder, text, deck=True, extra=None, log="run.log"):
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(text + END if "Circuit:" in text else text)
+    (folder / log).write_text(text + END if "Circuit:" in text else text)
     if deck:
         (folder / "run.sp").write_text("bench\n.end\n")
     for name, body in (extra or {}).items():
@@ -99,14 +99,14 @@ def test_samples_in_nested_run_folders(tmp_path):
 
 
 def test_a_command_bench_counts_the_logs_of_its_decks(tmp_path):
-    run(tmp_path / "spec/model/tt", "model: simulating steps\n", deck=False,
+    run(tmp_path / "spec/model/tt", "model: simulating steps\n", deck=False, log="command.log",
         extra={"steps.log": HEAD + DYNAMIC + END, "core.log": HEAD + LADDER + END})
     counts, _ = convergence.count_folder(tmp_path)
     assert (counts["model"].gmin, counts["model"].source, counts["model"].failed) == (3, 1, 3)
 
 
 def test_a_bench_without_ngspice_is_named(tmp_path):
-    run(tmp_path / "spec/sar_rtl/run", "PASS: 32 codes\n", deck=False)
+    run(tmp_path / "spec/sar_rtl/run", "PASS: 32 codes\n", deck=False, log="command.log")
     run(tmp_path / "spec/ota/tt", HEAD)
     counts, without = convergence.count_folder(tmp_path)
     assert list(counts) == ["ota"] and without == ["sar_rtl"]
@@ -134,9 +134,18 @@ def test_a_log_cut_short_is_named_and_still_counted(tmp_path, capsys):
     assert "dnl              1      5" in out and "run.log: unfinished" in out
 
 
+def test_a_deck_that_left_no_log_fails(tmp_path):
+    run(tmp_path / "spec/dnl/tt", HEAD)
+    folder = tmp_path / "spec/dnl/ff_hot"
+    folder.mkdir()
+    (folder / "run.sp").write_text("bench\n.end\n")
+    with pytest.raises(convergence.ConvergenceError, match="ff_hot: neither run.log nor command.log"):
+        convergence.count_folder(tmp_path)
+
+
 def test_a_bench_without_run_logs_fails(tmp_path):
     (tmp_path / "spec/dnl/tt").mkdir(parents=True)
-    with pytest.raises(convergence.ConvergenceError, match="no run.log"):
+    with pytest.raises(convergence.ConvergenceError, match="no run.log or command.log"):
         convergence.count_folder(tmp_path)
 
 

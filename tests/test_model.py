@@ -416,6 +416,15 @@ def test_simulate_reads_a_deck_and_refuses_a_failed_one(tmp_path):
         model.simulate(tmp_path, "broken", broken, ["half"])
 
 
+def test_simulate_keeps_the_log_of_a_deck_that_timed_out(tmp_path, monkeypatch):
+    def slow(*args, **kwargs):
+        raise model.subprocess.TimeoutExpired(args[0], 300, output=b"Note: Starting dynamic gmin stepping\n", stderr=None)
+    monkeypatch.setattr(model.subprocess, "run", slow)
+    with pytest.raises(model.SimulationError, match="longer than 5 minutes"):
+        model.simulate(tmp_path, "bank", "bank\n.end\n", ["mean"])
+    assert (tmp_path / "bank.log").read_text() == "Note: Starting dynamic gmin stepping\n"
+
+
 def test_environment_must_be_complete():
     with pytest.raises(measure.MeasureError):
         model.environment_from({"SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "h.spice"})
