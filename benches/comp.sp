@@ -4,7 +4,10 @@ Aubris output compliance at code 255
 .include ../spice/aubris_core.spice
 
 * Options
-.option reltol=1e-5 abstol=1e-13 vntol=1e-7
+* The sweep starts at 0.66 V from the bench's nodeset, and each point starts
+* from the one before. At the default 50 iterations a point, some points fell
+* to gmin stepping; at 400 none does.
+.option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl1=400 itl2=400
 
 * Parameters
 .param code=255 trim_code=16 vout=2.5 ac_ref=0

@@ -70,7 +70,10 @@ Ccompare compare 0 5f
 Creset rst_n 0 5f
 
 * Starting point of the operating point
-.nodeset v(vgate)=1.17 v(vsense)=0.15
+* The bank's drains start at the cascode amplifier's reference (2/5 of
+* vref_por) and vcasc a cascode's Vgs above them. Without these two, an
+* operating point in run falls to gmin, source and transient stepping.
+.nodeset v(vgate)=1.17 v(vsense)=0.15 v(xcore.drain)=0.48 v(xcore.vcasc)=1.4
 
 * Device under test
 Xcore avdd dvdd 0 iout vref vref_por ibias vss_sense
