@@ -5,8 +5,8 @@ Aubris recovery from an output dropout
 
 * Options
 .option method=gear
-* KLU solves the extracted bank's sparse matrix in about two thirds of the time
-.option klu
+* Keep KLU out: it would take about two thirds of the time, but with it the
+* transient's operating point falls to gmin, source and transient stepping.
 
 * Parameters
 * The pin falls from 1.5 V to pin in 100 ns at 2 us, stays there for 5 us and

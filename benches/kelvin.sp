@@ -5,8 +5,8 @@ Aubris full scale with the die's ground on a bond wire and vref on the Kelvin re
 
 * Options
 .option method=gear
-* KLU solves the extracted bank's sparse matrix in about two thirds of the time
-.option klu
+* Keep KLU out: it would take about two thirds of the time, but with it the
+* transient's operating point falls to gmin, source and transient stepping.
 
 * Parameters
 * kelvin 1 refers vref to the Kelvin return, kelvin 0 to the board's ground.

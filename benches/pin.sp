@@ -5,8 +5,8 @@ Aubris pin ramps and dips at one code
 
 * Options
 .option method=gear
-* KLU solves the extracted bank's sparse matrix in about two thirds of the time
-.option klu
+* Keep KLU out: it would take about two thirds of the time, but with it the
+* transient's operating point falls to gmin, source and transient stepping.
 
 * Parameters
 .param code=128 trim_code=16 vout=1.5 ac_ref=0

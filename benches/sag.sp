@@ -5,8 +5,8 @@ Aubris at code 255 into a laser whose supply sags
 
 * Options
 .option method=gear
-* KLU solves the extracted bank's sparse matrix in about two thirds of the time
-.option klu
+* Keep KLU out: it would take about two thirds of the time, but with it the
+* transient's operating point falls to gmin, source and transient stepping.
 
 * Parameters
 .param trim_code=16 laser_volts=3.3
@@ -58,7 +58,9 @@ Ccompare compare 0 5f
 Creset rst_n 0 5f
 
 * Starting point of the operating point
-.nodeset v(vgate)=1.17 v(vsense)=0.15
+* The drains start at the cascode amplifier's reference and vcasc a cascode's
+* Vgs above them, as in the core's bench.
+.nodeset v(vgate)=1.17 v(vsense)=0.15 v(xcore.drain)=0.48 v(xcore.vcasc)=1.4
 
 * Device under test
 Xcore avdd dvdd 0 iout vref vref_por ibias vss_sense
