@@ -41,6 +41,11 @@ cservo servo 0 1
 binm inm_src 0 v = 0.15 + 0.05 * tanh(v(servo) / 0.05)
 rinm inm_src inm 1k noisy=0
 
+* Starting point of the servo loop
+* Newton's steps from zero do not converge through the servo's gain, so every
+* operating point starts from the set point.
+.nodeset v(out)=1.2 v(servo)=0 v(inm)=0.15
+
 * test current for the folding-node pole
 ifold 0 fold_n dc 0 ac 0
 

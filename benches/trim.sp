@@ -55,6 +55,17 @@ rservo servo 0 1g
 binm inm_src 0 v = 0.15 + 0.05 * tanh(v(servo) / 0.05)
 rinm inm_src inm 1k
 
+* Starting point of the servo loop
+* Newton's steps from zero do not converge through the servo's gain, so every
+* operating point starts from the set point.
+.nodeset v(out)=1.2 v(servo)=0 v(inm)=0.15
+
+* Tolerances
+* The fold shift and the step errors are a few nanovolts. From the set point
+* Newton's steps stop as soon as the default tolerances are met, which leaves
+* errors of microvolts, so the tolerances are far below the defaults.
+.option reltol=1e-8 abstol=1e-15 vntol=1e-10 itl1=1000
+
 .control
 set num_threads=1
 save v(inm) v(inp) v(out) v(fold_p) v(fold_n)
