@@ -258,6 +258,9 @@ Xcascode avdd 0 pbias vref_por avdd avdd drain vcasc cascode_amp
 
 * Bank, with vss_sense on ground through its net tie
 Xbank iout 0 avdd vcasc drain 0 {' '.join(['gate'] * BITS)} {taps} sense_bank
+
+* Drains at the amplifier's reference and vcasc a cascode's Vgs above them
+.nodeset v(drain)=0.48 v(vcasc)=1.4
 {CONTROL}dc vgate 0.8 1.6 0.001
 let mean = ({weights}) / {FULL_CODE}
 wrdata bank.txt mean
@@ -291,7 +294,8 @@ print sensitivity{index}
 let shifted = previous
 alter {path}[delvto] = shifted""")
     return head("Aubris model: transconductor and trim DAC", environment) + f"""
-.option reltol=1e-6 abstol=1e-14 vntol=1e-8
+* Tight tolerances need more than the default 100 iterations from the nodeset
+.option reltol=1e-6 abstol=1e-14 vntol=1e-8 itl1=1000
 
 * Supplies and references
 vsupply supply 0 {{vdd}}
@@ -323,6 +327,9 @@ rservo servo 0 1g noisy=0
 cservo servo 0 1
 binm inm_src 0 v = {VREF} + 0.05 * tanh(v(servo) / 0.05)
 rinm inm_src inm 1k noisy=0
+
+* Servo loop from its set point
+.nodeset v(out)={OFFSET_GATE_V} v(servo)=0 v(inm)={VREF}
 
 {CONTROL}let reference = 0
 let previous = 0
