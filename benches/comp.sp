@@ -4,16 +4,20 @@ Aubris output compliance at code 255
 .include ../spice/aubris_core.spice
 
 * Options
-* The sweep starts at 0.66 V from the bench's nodeset, and each point starts
-* from the one before. At the default 50 iterations a point, some points fell
-* to gmin stepping; at 400 none does.
-.option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl1=400 itl2=400
+* Each point of the sweep starts from the one before. At the default 50
+* iterations a point, some points fell to gmin stepping at tt.
+.option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl2=400
 
 * Parameters
 .param code=255 trim_code=16 vout=2.5 ac_ref=0
 
 * Bench and device under test
 .include core_bench.inc
+
+* Starting point of the sweep's first point
+* At 0.66 V and code 255 the cascode is near the edge of saturation and its
+* gate higher than in the bench's nodeset.
+.nodeset v(xcore.vcasc)=1.55
 
 .control
 set num_threads=1

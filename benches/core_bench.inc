@@ -71,9 +71,15 @@ Creset rst_n 0 5f
 
 * Starting point of the operating point
 * The bank's drains start at the cascode amplifier's reference (2/5 of
-* vref_por) and vcasc a cascode's Vgs above them. Without these two, an
-* operating point in run falls to gmin, source and transient stepping.
+* vref_por), vcasc a cascode's Vgs above them and power_good high. Without
+* them, an operating point in run can fall to gmin, source and transient
+* stepping: the power-on reset's hysteresis makes it bistable on the way.
 .nodeset v(vgate)=1.17 v(vsense)=0.15 v(xcore.drain)=0.48 v(xcore.vcasc)=1.4
+.nodeset v(xcore.power_good)={vdd}
+
+* From these nodesets an operating point can take a few hundred of Newton's
+* steps at the corners, more than the default 100.
+.option itl1=1000
 
 * Device under test
 Xcore avdd dvdd 0 iout vref vref_por ibias vss_sense

@@ -18,7 +18,7 @@ Aubris DNL over all codes at 1.5 V output
 .include ../spice/aubris_core.spice
 
 * Options
-.option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl1=400 itl2=400
+.option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl2=400
 
 * Parameters
 .param code=0 trim_code=16 vout=1.5 ac_ref=0
@@ -32,9 +32,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Sweep the code level across every code
-* Each point starts from the one before, so at 400 iterations every code
-* converges without gmin stepping. This runs three times faster than an
-* operating point for each code, with the same currents.
+* Code 0 starts from the nodeset of core_bench.inc and each code from the one
+* before, with up to 400 iterations a point.
 dc vcode 0 255 1
 
 * Write the currents for the measurement script

@@ -58,9 +58,11 @@ Ccompare compare 0 5f
 Creset rst_n 0 5f
 
 * Starting point of the operating point
-* The drains start at the cascode amplifier's reference and vcasc a cascode's
-* Vgs above them, as in the core's bench.
+* The drains start at the cascode amplifier's reference, vcasc a cascode's Vgs
+* above them and power_good high, as in the core's bench.
 .nodeset v(vgate)=1.17 v(vsense)=0.15 v(xcore.drain)=0.48 v(xcore.vcasc)=1.4
+.nodeset v(xcore.power_good)={vdd}
+.option itl1=1000
 
 * Device under test
 Xcore avdd dvdd 0 iout vref vref_por ibias vss_sense
