@@ -135,7 +135,7 @@ Run the tests:
 
     make test
 
-Both commands install the Python packages they need (numpy, pytest, gdstk, matplotlib) and build the calibration logic first. `make run` also draws the sense bank (`make layout`) and extracts it with its strap network (`make pex`). `make bench BENCH=dnl CORNER=ss_cold` runs one bench at one corner, `make crossings` runs the crossings of the corners (about 87 CPU-minutes, two simulations at a time), and `make signoff` runs every check of both configurations: signoff/aubris.toml (kind models, the whole circuit) and signoff/sense_bank.toml (kind analog, the drawn bank's DRC, LVS and extracted DNL). `make plots` draws the datasheet's curves into doc/ from `signoff sim` runs in build/sim, and runs those that are missing first (about 75 CPU-minutes, most of it the eight DNL samples). The documentation is in [doc/](doc/index.rst).
+Both commands install the Python packages they need (numpy, pytest, gdstk, matplotlib) and build the calibration logic first. `make run` also draws the sense bank (`make layout`) and extracts it with its strap network (`make pex`). `make bench BENCH=dnl CORNER=ss_cold` runs one bench at one corner, `make crossings` runs the crossings of the corners (about 87 CPU-minutes, two simulations at a time), and `make signoff` runs every check of both configurations: signoff/aubris.toml (kind models, the whole circuit) and signoff/sense_bank.toml (kind analog, the drawn bank's DRC, LVS and extracted DNL). `make plots` draws the datasheet's curves into doc/ from `signoff sim` runs in build/sim, and runs those that are missing first (about 75 CPU-minutes, most of it the eight DNL samples). `make convergence DIR=FOLDER` counts, bench by bench, the notes of gmin, source and transient stepping in the logs of a `signoff sim --out FOLDER` or a `signoff run` (build/signoff/aubris). Every DC analysis of the benches is meant to converge by Newton's steps alone, so a count above zero names a run whose figures need a look. The documentation is in [doc/](doc/index.rst).
 
 ## Layout of the repository
 
