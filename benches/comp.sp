@@ -16,7 +16,8 @@ Aubris output compliance at code 255
 
 * Starting point of the sweep's first point
 * At 0.66 V and code 255 the cascode is near the edge of saturation and its
-* gate higher than in the bench's nodeset.
+* gate higher than in the bench's nodeset. The first point and one or two
+* others still fall to gmin stepping at every corner (doc/failures.rst).
 .nodeset v(xcore.vcasc)=1.55
 
 .control

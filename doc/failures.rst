@@ -605,3 +605,36 @@ KLU stalls the DC sweeps
    KLU 105 s of CPU and 0.102 LSB; with KLU and a nodeset on the drains still
    in gmin stepping after 3 minutes; without KLU and with the nodeset the
    same 0.102 LSB.
+
+Operating points fall to stepping with the gate amplifier
+---------------------------------------------------------
+
+:Symptom: With the cascode's gate amplifier, every operating point of the
+   core in run fell through dynamic and true gmin stepping and source stepping
+   to the transient operating point. ``dnl`` solved 10 codes in 17 CPU-minutes
+   at tt and was stopped, ``comp`` likewise. ``r1``, ``drift``, ``latch_cal``,
+   ``loop``, ``casc_loop``, ``zout``, ``sag``, ``pin`` and ``dropout`` stepped
+   at tt as well, and the model's bank deck ran past its 5 minutes. The
+   figures of such points are wrong without an error: ``drift`` read 150 mV of
+   residual offset against 0.158 mV, ``comp`` read 0.0083 % from one point at
+   1.75 V against 8e-8 %, and the code-0 leakage after a sweep that had
+   stepped read 1.90 nA against 0.93 nA. The servo loops of ``ota`` and
+   ``trim`` stepped gmin at every operating point.
+:Cause: Newton's steps start every node without a nodeset from zero. The
+   drains, vcasc and power_good then start far from the solution of two nested
+   loops and of the power-on reset's hysteresis, and within 100 iterations
+   Newton's steps do not settle. With KLU as the solver, an operating point in
+   run or before AVDD is up did not converge even from the right start.
+:Fix: ``core_bench.inc`` sets nodesets on the drains (0.48 V), vcasc (1.4 V)
+   and power_good (AVDD) and allows 1000 iterations (``itl1``). ``comp``
+   allows 400 iterations a point and starts vcasc at 1.55 V. ``pin``,
+   ``dropout``, ``sag``, ``kelvin`` and ``late_ref`` leave KLU. ``ota``,
+   ``trim`` and the model's transconductor deck start the servo at its set
+   point, and ``trim`` converges to 1e-8, since its nanovolt figures otherwise
+   follow the starting point. ``make convergence`` counts the notes.
+:Run: ``signoff sim`` of every bench at tt, and of ``dnl``, ``comp``, ``r1``,
+   ``noise``, ``loop``, ``casc_loop``, ``zout``, ``latch_cal``, ``drift`` and
+   ``model`` at ss_cold and ff_hot, no mismatch. No stepping remains except in
+   ``comp`` (the first point and one or two others, at every corner),
+   ``casc_loop`` at ss_cold (code 255) and the model's calibration deck at
+   ss_cold and ff_hot. ``dnl`` takes 113 s of CPU at tt (0.102 LSB).

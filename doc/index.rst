@@ -121,6 +121,14 @@ crossings of the corners, outside the sign-off. ``make plots`` runs ``top``,
 in ``build/sim`` are missing or older than their decks, and draws the
 datasheet's curves from them.
 
+Every DC analysis of a bench (sweeps, operating points, the operating point
+before ``.ac`` and ``.noise`` and the one that starts a transient) is meant to
+converge by Newton's steps alone. A point that falls to gmin, source or
+transient stepping can give a wrong operating point without an error. Count the
+stepping notes of a run folder with::
+
+    make convergence DIR=build/sim/dnl_tt
+
 The benches that judge the specification are listed below. The figures are in
 the README and in ``signoff/pending``.
 
