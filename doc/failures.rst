@@ -637,4 +637,7 @@ Operating points fall to stepping with the gate amplifier
    ``model`` at ss_cold and ff_hot, no mismatch. No stepping remains except in
    ``comp`` (the first point and one or two others, at every corner),
    ``casc_loop`` at ss_cold (code 255) and the model's calibration deck at
-   ss_cold and ff_hot. ``dnl`` takes 113 s of CPU at tt (0.102 LSB).
+   ss_cold and ff_hot. ``dnl`` takes 113 s of CPU at tt (0.102 LSB). The
+   mismatch samples are not solved: of ``dnl --samples 8`` at tt, sample 4
+   converged by Newton's steps alone (0.155 LSB), while samples 1 to 3 fell to
+   stepping from code 0 on and were stopped after 16 CPU-minutes.
