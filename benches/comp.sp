@@ -4,11 +4,9 @@ Aubris output compliance at code 255
 .include ../spice/aubris_core.spice
 
 * Options
-* With the cascode's gate amplifier a sweep point can take more than the
-* default 50 iterations. Each such point fell back to a transient operating
-* point, and the sweep ran past 30 minutes.
-.option reltol=1e-5 abstol=1e-13 vntol=1e-7
-.option itl1=500 itl2=500
+* Each point of the sweep starts from the one before. At the default 50
+* iterations some points fell to gmin stepping.
+.option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl2=500
 
 * Parameters
 .param code=255 trim_code=16 vout=2.5 ac_ref=0
@@ -16,8 +14,11 @@ Aubris output compliance at code 255
 * Bench and device under test
 .include core_bench.inc
 
-* Starting point of the cascode's gate, a gate-source voltage above the drains
-.nodeset v(xcore.drain)=0.48 v(xcore.vcasc)=1.3
+* Starting point of the sweep's first point
+* At 0.66 V and code 255 the cascode is near the edge of saturation and its
+* gate higher than in the bench's nodeset. The first point and one or two
+* others still fall to gmin stepping at every corner (doc/failures.rst).
+.nodeset v(xcore.vcasc)=1.55
 
 .control
 set num_threads=1
