@@ -129,14 +129,6 @@ def loop_gain(h):
     return h / (1 - h)
 
 
-def check_follower(closed, tolerance=0.05):
-    """Refuse a closed-loop response that does not start at 1, since H / (1 - H) is then no loop gain."""
-    closed = np.asarray(closed, dtype=complex)
-    if closed.size == 0 or not abs(closed[0] - 1) <= tolerance:
-        start = f"{abs(closed[0]):.4g}" if closed.size else "nothing"
-        raise MeasureError(f"the closed-loop response starts at {start}, not within {tolerance} of 1")
-
-
 def separate_paths(first, first_source, second, second_source):
     """Closed-loop response to the reference alone, and the side path, from two runs.
 

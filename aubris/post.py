@@ -103,8 +103,14 @@ def casc_loop(where):
 
         # The reference's own response, with every path that bypasses it taken out
         closed, _ = measure.separate_paths(driven, driven_source, probed, probed_source)
-        measure.check_follower(closed)
-        margin, crossing = measure.phase_margin(frequency, measure.loop_gain(closed))
+        gain = measure.loop_gain(closed)
+        show(f"gain{code}_low", abs(gain[0]))
+
+        # A loop whose gain never reaches 1 is stable whatever its phase
+        if np.max(np.abs(gain)) < 1:
+            print(f"code {code}: loop gain at most {np.max(np.abs(gain)):.3g}, no unity crossing", flush=True)
+            continue
+        margin, crossing = measure.phase_margin(frequency, gain)
 
         # Margins read from each run alone, against the separated one
         through_reference, _ = measure.phase_margin(frequency, measure.loop_gain(driven))
@@ -116,6 +122,8 @@ def casc_loop(where):
         margins.append(margin)
         side_errors.append(through_reference - margin)
         probe_errors.append(through_probe - margin)
+    if not margins:
+        raise measure.MeasureError("the cascode's loop gain stays below 1 at every code")
     show("pm_deg", min(margins))
     show("vref_por_error_deg", measure.worst(side_errors)[0])
     show("probe_error_deg", measure.worst(probe_errors)[0])

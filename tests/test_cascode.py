@@ -98,7 +98,7 @@ def expected_margin(gain, first, second):
     return 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second)), crossing
 
 
-def casc_record(folder, seconds, side=1e-3, log="Doing analysis\n", skip=None):
+def casc_record(folder, seconds, side=1e-3, log="Doing analysis\n", skip=None, gains=(1e4, 1e4, 1e4)):
     """Both runs of benches/casc_loop.sp for loops with the given second poles at codes 1, 128 and 255.
 
     The side path adds side / (1 + jf / 2 MHz) volts on the drains per volt of vref_por. The vref_por run
@@ -106,8 +106,8 @@ def casc_record(folder, seconds, side=1e-3, log="Doing analysis\n", skip=None):
     """
     s = 1j * FREQUENCY
     path = side / (1 + s / 2e6)
-    for code, second in zip(post.CASC_CODES, seconds):
-        closed = two_pole_loop(1e4, 1e3, second)
+    for code, second, gain in zip(post.CASC_CODES, seconds, gains):
+        closed = two_pole_loop(gain, 1e3, second)
         closed = closed / (1 + closed)
         for name, source in (("casc_loop", 2.5 * (1 + s / 1.8e6)), ("casc_probe", 0.002 + 0 * s)):
             if (name, code) == skip:
@@ -136,14 +136,6 @@ def test_separate_paths_refuses_runs_that_drive_alike():
         measure.separate_paths(closed, np.full(5, 2.5), closed, np.full(5, 2.4))
     with pytest.raises(measure.MeasureError):
         measure.separate_paths(closed, np.full(5, 2.5), closed[:4], np.full(4, 0.002))
-
-
-def test_follower_check():
-    measure.check_follower(np.array([0.9999 + 0.001j, 0.5]))
-    with pytest.raises(measure.MeasureError):
-        measure.check_follower(np.array([0.5 + 0j, 0.4]))
-    with pytest.raises(measure.MeasureError):
-        measure.check_follower(np.array([2.0 + 0j, 0.4]))
 
 
 @pytest.mark.parametrize("seconds", [(3e6, 20e6, 60e6), (60e6, 20e6, 3e6)])
@@ -275,3 +267,22 @@ def test_post_casc_step_fails_on_a_wrong_schedule_or_column(corner):
     text = (corner / "casc_step.txt").read_text()
     (corner / "casc_step.txt").write_text(text.replace("replica", "unit", 1))
     assert post.main(["casc_step"]) == 1
+
+
+def test_post_casc_loop_passes_a_code_whose_gain_stays_below_1(tmp_path, monkeypatch, capsys):
+    print("a loop gain of 0.7 at code 1, margins at codes 128 and 255")
+    casc_record(tmp_path, (3e6, 20e6, 60e6), gains=(0.7, 1e4, 1e4))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["casc_loop"]) == 0
+    found = figures(capsys)
+    assert found["gain1_low"] == pytest.approx(0.7 / math.sqrt(2), rel=1e-3)
+    assert "pm1_deg" not in found
+    worst, _ = expected_margin(1e4, 1e3, 20e6)
+    assert found["pm_deg"] == pytest.approx(worst, abs=0.3)
+
+
+def test_post_casc_loop_fails_with_no_crossing_at_all(tmp_path, monkeypatch):
+    print("a loop gain below 1 at every code")
+    casc_record(tmp_path, (3e6, 20e6, 60e6), gains=(0.7, 0.5, 0.9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["casc_loop"]) == 1
