@@ -260,7 +260,7 @@ Xcascode avdd 0 pbias vref_por avdd avdd drain vcasc cascode_amp
 Xbank iout 0 avdd vcasc drain 0 {' '.join(['gate'] * BITS)} {taps} sense_bank
 
 * Drains at the amplifier's reference and vcasc a cascode's Vgs above them
-.nodeset v(drain)=0.5 v(vcasc)=1.4
+.nodeset v(drain)=0.5 v(vcasc)=1.4 v(xcascode.error)=0.39
 {CONTROL}dc vgate 0.8 1.6 0.001
 let mean = ({weights}) / {FULL_CODE}
 wrdata bank.txt mean

@@ -18,7 +18,7 @@ Aubris output cascode loop gain at codes 1, 128 and 255
 .include core_bench.inc
 
 * Starting point of the cascode's gate, a gate-source voltage above the drains
-.nodeset v(xcore.drain)=0.5 v(xcore.vcasc)=1.3
+.nodeset v(xcore.drain)=0.5 v(xcore.vcasc)=1.3 v(xcore.xcascode.error)=0.39
 
 * Current probe into the drain reference
 * A second excitation with vref_por quiet separates the drains' response to

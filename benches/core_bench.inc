@@ -70,11 +70,12 @@ Ccompare compare 0 5f
 Creset rst_n 0 5f
 
 * Starting point of the operating point
-* The bank's drains start at the cascode amplifier's reference (2/5 of
-* vref_por), vcasc a cascode's Vgs above them and power_good high. Without
+* The bank's drains start at the cascode amplifier's reference (5/12 of
+* vref_por), vcasc a cascode's Vgs above them, the amplifier's output a
+* follower's drop below vcasc, and power_good high. Without
 * them, an operating point in run can fall to gmin, source and transient
 * stepping: the power-on reset's hysteresis makes it bistable on the way.
-.nodeset v(vgate)=1.17 v(vsense)=0.15 v(xcore.drain)=0.5 v(xcore.vcasc)=1.4
+.nodeset v(vgate)=1.17 v(vsense)=0.15 v(xcore.drain)=0.5 v(xcore.vcasc)=1.4 v(xcore.xcascode.error)=0.39
 .nodeset v(xcore.power_good)={vdd}
 
 * From these nodesets an operating point can take a few hundred of Newton's

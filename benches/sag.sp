@@ -60,7 +60,7 @@ Creset rst_n 0 5f
 * Starting point of the operating point
 * The drains start at the cascode amplifier's reference, vcasc a cascode's Vgs
 * above them and power_good high, as in the core's bench.
-.nodeset v(vgate)=1.17 v(vsense)=0.15 v(xcore.drain)=0.5 v(xcore.vcasc)=1.4
+.nodeset v(vgate)=1.17 v(vsense)=0.15 v(xcore.drain)=0.5 v(xcore.vcasc)=1.4 v(xcore.xcascode.error)=0.39
 .nodeset v(xcore.power_good)={vdd}
 .option itl1=1000
 
