@@ -30,12 +30,23 @@ XDN2 good_late good_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=
 XDP2 good_late good_b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak pull-up, the calibration's first microsecond covers it
 XDC good_late vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
+* Delay run's fall by a few hundred nanoseconds
+* The gate clamps then stop the bank before the cascode turns off. Turned off
+* first, the cascode let the bank pull the drains to its taps, and the idle
+* switch dumped their charge into the reference, which took microseconds to
+* recover. The rise is not delayed.
+XEN1 run_b run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEP1 run_b run avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEN2 run_late run_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak pull-down
+XEP2 run_late run_b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEC run_late vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
 * Idle while the bank carries no current
 * idle = not (run and power_good), so calibration, code 0, disable, a low pin
 * and every moment before power_good turn the cascode off.
-XNA1 idle run na vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA1 idle run_late na vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNA2 na good_late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPA1 idle run avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA1 idle run_late avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA2 idle good_late avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Tail, a copy of the pbias reference (10 uA)
