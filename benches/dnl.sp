@@ -33,7 +33,8 @@ set wr_vecnames
 
 * Sweep the code level across every code
 * Code 0 starts from the nodeset of core_bench.inc and each code from the one
-* before, with up to 400 iterations a point.
+* before, with up to 400 iterations a point. Some mismatch samples still fall
+* to gmin stepping at many codes, which lands on the same currents but slowly.
 dc vcode 0 255 1
 
 * Write the currents for the measurement script
