@@ -25,11 +25,14 @@ crossing-runs: $(CROSSING_RUNS)
 crossings-pin: setup rtl pex $(PIN_CROSSINGS)
 	python3 -m aubris.crossings $(CROSSINGS_DIR)
 
+# The pin bench at both codes of its rows
+$(PIN_CROSSINGS): CROSSING_AT := --at code=128,255
+
 # A run that fails still leaves its log and exit status, so the table shows it.
 $(CROSSINGS_DIR)/%/sim.log: $(CROSSINGS_CONFIG) build/pex/sense_bank.spice
 	@mkdir -p $(@D)
 	@echo "crossing $(word 1,$(subst /, ,$*)) at $(word 2,$(subst /, ,$*))"
 	@/usr/bin/time -f "cpu_s = %U %S" -o $(@D)/time.txt \
-		$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) -j 1 --out $(@D)/run \
+		$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) $(CROSSING_AT) -j 1 --out $(@D)/run \
 		> $(@D)/sim.part 2>&1; echo "exit = $$?" >> $(@D)/sim.part
 	@mv $(@D)/sim.part $@
