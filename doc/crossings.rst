@@ -16,6 +16,12 @@ the circuit as it is now. ``top`` keeps the figures of the first runs, in
 which the pin monitor and the disable input did not exist. ``ota``, ``trim``,
 ``latch``, ``level`` and ``por`` hold no block that changed.
 
+Since then an amplifier drives the output cascode's gate. None of the
+crossings above was run again with it. The ``pin`` bench was run once at
+ss_hot (slow, 85 C, AVDD 2.97 V, DVDD 1.71 V, high resistance and
+capacitance), the crossing at which the drains sit highest and the bank
+has the least headroom. Its figures are in the last table.
+
 In every run the sense bank is the drawn layout, extracted with its strap and
 contact network (``build/pex/sense_bank.spice``), wherever the bench holds it
 (``loop``, ``comp`` and ``top``), and every other block is its schematic. The
@@ -1631,4 +1637,47 @@ Run: ``signoff sim crossings/crossings.toml top --corner NAME``. Netlists: sense
      - 380
      - 385
      - 303
+
+``pin``
+~~~~~~~
+
+Run: ``make crossings-pin`` (``signoff sim crossings/crossings.toml pin --corner ss_hot --at code=128,255``).
+Netlists: sense_bank extracted; bias, branch_switch, cal_switch, cascode_amp, gm_ota, level_down, level_up, pin_monitor, por, strongarm, trim_dac schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot, code 128
+     - ss_hot, code 255
+   * - ``static_ma``
+     - 5.5014
+     - 10.962
+   * - ``ramp_dev_lsb``
+     - 0.2631
+     - 0.59679
+   * - ``dip1_peak_lsb`` (to 0.7 V)
+     - 0.97754
+     - 2.243
+   * - ``dip2_peak_lsb`` (to 0.8 V)
+     - 0.67592
+     - 1.3441
+   * - ``dip3_peak_lsb`` (to 1.0 V)
+     - 0.42504
+     - 0.73532
+   * - ``pin_low_v``
+     - 0.70086
+     - 0.70172
+   * - Exit status
+     - 0
+     - 0
+   * - CPU s (both codes)
+     - 96
+     -
+
+The ramps stay within the ``pin_ramp`` row's 1 LSB. The dip to 0.7 V at code
+255 misses the ``pin_dip`` row's 1 LSB by the same mechanism as at the
+sign-off corners (design failures, "The pin's dips stay above 1 LSB"). With
+the follower bias that the amplifier replaced, the review of the output stage
+read 4.76 LSB for the same dip at ss_hot (design review, T1).
 
