@@ -16,6 +16,12 @@ A review of the drawn bank and the output controls ran a clean clone's CI,
 then hunted faults at limits, errors and mode changes, each confirmed with one
 simulation on the extracted bank, and added Q1 to Q4.
 
+A review of the output stage read the cascode, its bias and the new
+benches, ran a clean clone's CI on a loaded machine (which ended SIGNOFF FAIL
+on a ``dnl`` run that timed out), saved the bank's drains and vgate in a copy
+of the ``pin`` bench at four corners, and added T1 to T5, each confirmed on
+the extracted bank.
+
 The table keeps each finding with its severity, the fix, the test or run that
 covers it, and the result so far. Every result names its bench and corner.
 Results marked "extracted bank" come from the full sign-off run of CI, in which
@@ -361,3 +367,62 @@ block, find the rows that cover it and rerun their benches.
        255 to 0 peak grew by 3 to 7 LSB, all under 1 ns; with the regulated
        cascode it was 24.4 LSB at tt (schematic bank), so the cascode's gate
        bias moves it. Not removed.
+   * - T1
+     - serious
+     - ``pin`` with the drains saved, code 255: the drains followed the pin by
+       40 to 90 mV over 0.7 to 5.0 V (the passive cascode's gain is 21 to 45),
+       the branches neared their saturation edge at 0.7 V, and vgate rose
+       0.61 to 5.39 mV to hold the current. The dip peaks followed the shift:
+       5.62, 3.30 and 10.95 LSB (tt, ss_cold, ff_hot), 4.76 LSB at ss_hot.
+     - A gate amplifier, ``spice/cascode_amp.spice``: a PMOS pair compares
+       the drains with 5/12 of vref_por (0.50 V) and a PMOS follower of 70 uA
+       drives vcasc, 80 uA in all, the follower bias's budget. While the bank
+       carries no current (calibration, code 0, disable, a low pin, before
+       power_good) it turns the cascode off and holds the drains at the
+       reference. Its own loop crosses near 20 to 30 MHz.
+     - ``comp`` prints the drains' and vgate's motion over 0.7 to 5.0 V at
+       every corner; ``pin`` (``pin_ramp``, ``pin_dip``); ``casc_loop``
+       (``cascode_stability``, at least 45 deg at codes 1, 128 and 255, pin
+       at 0.7 and 5.0 V); ``casc_start`` and ``casc_step`` (power-up at
+       code 255 and steps from code 0, peaks at most 1 LSB, current within
+       1 %), every corner; ``pin`` at ss_hot with the crossings.
+     - {T1_RESULT}
+   * - T2
+     - moderate
+     - The cascode's isolated p-well (the drains' net) had no junction
+       device. AVDD absent and the pin at 5.0 V, the drains floated to
+       1.1 V, where silicon forward-biases that junction into AVDD.
+     - The kit's p-well junction on ``drain``, with the drawn pocket's area
+       and perimeter (3452.1 um2, 235.7 um), as on the branches.
+     - ``unpowered``, a row of the project's own (``unpowered_iout``, at most
+       5 uA) with AVDD absent, DVDD present and absent, the pin swept to
+       5.0 V, every corner.
+     - {T2_RESULT}
+   * - T3
+     - minor
+     - ``vss_sense`` tied to the board through 50 mOhm beside the die's
+       ``vss`` bond carried 0.375 mA and moved full scale by -0.46 %.
+     - The pin table and the wiring section of the datasheet say that
+       ``vss_sense`` connects to vref's return alone.
+     - ``kelvin`` with ``tie`` 1 prints the Kelvin bond's current.
+     - ``kelvin``, tt, extracted bank, ``signoff sim``: tied, 0.37 mA and
+       -0.32 % (vref on the board ground: -0.35 %; as intended: 0.14 %).
+   * - T4
+     - minor
+     - README and datasheet gave two result tables from two versions.
+     - One table of every row at every corner from one CI run, naming it.
+     - Read at the next review.
+     - Done in the README and the datasheet's Results.
+   * - T5
+     - serious
+     - CI ended SIGNOFF FAIL: ``dnl`` at ss_cold, sample 3, had not finished
+       after 30 minutes, with 167 gmin-stepping notes. The sweep started at
+       code 0 with the drains floating.
+     - The idle state defines the drains at code 0. The benches start from
+       nodesets of the drains, vcasc, the amplifier's output and power_good,
+       with 1000 iterations for an operating point; KLU left the transients
+       that start in run. ``make convergence`` counts the stepping notes of
+       a run folder, and CI prints the counts. ``dnl`` gets 60 minutes a run.
+     - The stepping counts of the CI run, bench by bench.
+     - {T5_RESULT}
+

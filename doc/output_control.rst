@@ -6,9 +6,12 @@ Three conditions turn iout off without touching the code or the trim: the
 you request with ``recal``. The first two act on the current loop directly.
 The calibration switches clamp vgate to ground and discharge the
 compensation capacitor Cc, exactly as they do at code 0, so every branch gate
-follows vgate down. When the condition ends, the clamp is released and the
-loop brings the current up from zero, as after a step from code 0, which has
-no overshoot.
+follows vgate down. The same conditions put the output cascode's gate
+amplifier in its idle state about 0.3 us later, once the gates are down: the
+cascode's gate goes to ground and the bank's drains are held at the
+amplifier's reference. When the condition ends, the clamp and the idle state
+are released together and the loop brings the current up from zero, as
+after a step from code 0, which has no overshoot.
 
 Disable
 -------
@@ -68,17 +71,16 @@ clamp instead, so a laser whose supply dips sees no current while the pin is
 low and a clean return from zero afterwards. The monitor does not act during
 calibration, because the trial phases hold vgate at vref_por.
 
-A dip that stays above 0.6 V is not caught, and it need not be: the output
-cascode keeps the branches saturated down to about 0.36 V on the pin at
-ss_cold and 0.53 V at ff_hot (code 255, where vgate has risen 10 mV,
-schematic DC sweeps), so the threshold sits between that edge and 0.7 V. The
-current still moves on the dip's edges, because they reach vgate through the
-cascode's gate and the bank's gate-drain capacitance, and it does so whatever
-the depth of the dip. The ``pin`` bench gives these figures, and they miss the
-1 LSB of its rows (see the datasheet). An earlier account here put a 15.9 LSB
-overshoot down to the triode region at 0.65 V. The design review showed that
-dips to 0.7 to 1.25 V overshoot almost as much, so the edges, not the depth,
-were the cause.
+A dip that stays above 0.6 V is not caught, and it need not be: the gate
+amplifier holds the bank's drains at 0.50 V, so down to 0.7 V on the pin the
+branches see no change and vgate does not move. The current still moves on
+the dip's rising edge for about 10 ns, because the edge pushes current into
+the cascode's gate through its gate-drain capacitance faster than the
+amplifier's follower can hold it. The ``pin`` bench gives these figures (see
+the datasheet); the dip misses the 1 LSB of its row. An earlier account here
+put a 15.9 LSB overshoot down to the triode region at 0.65 V. The design
+review showed that dips to 0.7 to 1.25 V overshoot almost as much, so the
+edges, not the depth, were the cause.
 
 The monitor draws 2 uA from vref_por through its divider and about 4 uA from
 AVDD.
