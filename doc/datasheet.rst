@@ -200,26 +200,25 @@ Output pin
 A common-gate cascode (192 fingers of nfet_g5v0d10v5, w 16 um, l 0.5 um) sits
 between ``iout`` and the branches, in an isolated p-well tied to its source,
 so its impact-ionisation current still returns through the sense resistors.
-Its gate is driven by a PMOS source follower (80 uA of bias in all) from a
-replica that sets the branches' drains near 0.5 V at full scale. The cascode
-keeps DC changes of the pin off the branches: the compliance row holds to
-0.0003 % at ff_hot.
+An amplifier drives its gate and holds the branches' drains at 5/12 of
+``vref_por`` (0.50 V), whatever the pin does: a PMOS pair compares the drains
+with that reference and a PMOS source follower drives the gate. The
+amplifier draws 80 uA, and its loop crosses at 20 to 30 MHz with at least
+45 deg of margin at codes 1, 128 and 255. While no current flows (calibration,
+code 0, ``disable``, a pin below 0.6 V, and before ``power_good``) the cascode
+is off and the drains sit at the reference.
 
-Fast edges of the pin still move the current. They reach the cascode's gate
-through its gate-drain capacitance and the branches' drains through its
-finite gain, and the drains reach vgate through the branches' gate-drain
-capacitance. With the extracted bank, a 1 V/us ramp from 0.7 to 5.0 V moves
-iout by up to 3.0, 1.7 and 5.8 LSB at code 255 (tt, ss_cold, ff_hot) and 0.7,
-0.5 and 1.3 LSB at code 128, and a dip from 1.5 V to 0.7 V with 200 ns edges
-returns with a peak of 5.6, 3.3 and 10.9 LSB at code 255 and 1.5, 1.0 and
-2.7 LSB at code 128 (``pin`` bench, CI run of this version). The current
-between edges sits on its code's value; each edge's spike dies out in about
-0.5 us. A diode laser (about 1.5 V at 10 mA behind 60 Ohm) whose own supply
-sags over 10 us until the pin is at 0.8 V and recovers in 1 us sees iout
-0.24 and 0.52 LSB low during the sag and 1.50 and 3.06 LSB high on the
-recovery, at tt and ff_hot (``sag`` bench, code 255, extracted bank,
-``signoff sim``). These miss the project's 1 LSB rows, which stay open. Keep the
-laser's supply free of fast steps, or filter it, if your link needs the bias
+Over 0.7 to 5.0 V on the pin at code 255 the drains move by {DRAIN_MOTION}
+and vgate by {GATE_MOTION} ({COMP_RUN}). Slow changes of the pin therefore
+leave the current where it is. A 1 V/us ramp from 0.7 to 5.0 V and back moves
+iout by up to {RAMP_255} LSB at code 255 and {RAMP_128} LSB at code 128
+(tt, ss_cold, ff_hot). A dip from 1.5 V to 0.7 V with 200 ns edges returns
+with a peak of {DIP_255} LSB at code 255 and {DIP_128} LSB at code 128
+({PIN_RUN}). The peak is a spike of about 10 ns at the start of the rising
+edge: the edge drives about 5.6 uA into the cascode's gate through its
+1.4 pF of gate-drain capacitance, faster than the follower can hold the
+gate. It misses the project's 1 LSB row, which stays open. Keep the laser's
+supply free of fast steps, or filter it, if your link needs the bias
 steadier than this.
 
 The pin's small-signal impedance (``zout`` bench, tt, extracted bank, ``signoff sim`` of the circuit in this version) is:
@@ -232,27 +231,33 @@ The pin's small-signal impedance (``zout`` bench, tt, extracted bank, ``signoff 
      - 1 MHz
      - 100 MHz
    * - 1
-     - 112 MOhm
-     - 112 kOhm
-     - 900 Ohm
+     - 122 MOhm
+     - 122 kOhm
+     - 1150 Ohm
    * - 128
-     - 12.1 MOhm
-     - 12.9 kOhm
-     - 700 Ohm
+     - 102 MOhm
+     - 98 kOhm
+     - 155 Ohm
    * - 255
-     - 2.7 MOhm
-     - 3.5 kOhm
-     - 483 Ohm
+     - 75 MOhm
+     - 64 kOhm
+     - 100 Ohm
 
-Below about 1 MHz the loop sets the impedance, and it falls with frequency as a
-capacitance would (about 60 pF at code 255 and 12 pF at code 128 at 1 kHz).
-The pin's own capacitance, read at 1 GHz, is 1.5 to 1.8 pF. If you modulate the laser through a bias-T, the
-bias path's inductor or ferrite must present an impedance far above that of
-the laser at the modulation frequencies, because Aubris's pin does not: at
-1 MHz and code 255 it is a few kOhm, at 100 MHz a few hundred Ohm. Put the
-ferrite or inductor between ``iout`` and the laser, close to the laser, and
-keep its self-resonance above the modulation band. Figure 6 gives the whole
-range.
+Below about 1 MHz the two loops set the impedance, and it falls with frequency
+as a capacitance would. The pin's own capacitance, read at 1 GHz, is 1.2 to
+1.8 pF, with 0.5 to 14 mS of conductance beside it.
+
+Between about 10 and 50 MHz the pin's conductance is negative, because the
+gate amplifier's output looks inductive below its loop's crossing: down to
+-2.4 mS near 35 MHz at code 255 and -1.7 mS near 45 MHz at code 128 (tt),
+and -2.7 mS near 32 MHz at code 255 at ff_hot (``zout`` at each corner,
+``signoff sim``). A laser on the pin, tens of Ohms, outweighs it by far. An
+undamped inductor between the pin and the laser does not: with the pin's
+1.8 pF it can resonate in that range and ring. If you modulate the laser
+through a bias-T, use a ferrite that is resistive from 10 to 100 MHz, or put
+200 Ohm or less across the inductor, and keep the path's impedance far above
+the laser's at the modulation frequencies. Figure 6 gives |Zout| over the
+whole range.
 
 .. figure:: zout.png
 
