@@ -18,7 +18,9 @@ Aubris output cascode loop gain at codes 1, 128 and 255
 .include core_bench.inc
 
 * Starting point of the cascode's gate, a gate-source voltage above the drains
-.nodeset v(xcore.drain)=0.5 v(xcore.vcasc)=1.3 v(xcore.xcascode.error)=0.39
+* The amplifier's output starts 1.2 V below vcasc, so that the follower
+* conducts at every corner (its threshold is 1.13 V at ss_cold).
+.nodeset v(xcore.drain)=0.5 v(xcore.vcasc)=1.3 v(xcore.xcascode.error)=0.1
 
 * Current probe into the drain reference
 * A second excitation with vref_por quiet separates the drains' response to

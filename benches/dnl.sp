@@ -32,9 +32,14 @@ set wr_singlescale
 set wr_vecnames
 
 * Sweep the code level across every code
-* Code 0 starts from the nodeset of core_bench.inc and each code from the one
-* before, with up to 400 iterations a point. Some mismatch samples still fall
-* to gmin stepping at many codes, which lands on the same currents but slowly.
+* Code 0 starts from the nodesets of core_bench.inc and each code from the
+* one before, with up to 400 iterations a point. Some mismatch samples still
+* fall to gmin stepping at up to about 15 of the 256 codes, which lands on the same
+* currents but slowly. ngspice starts each point of a DC sweep from a linear
+* extrapolation of the two points before it, and where other bits flip than
+* at the step before, that start is far off: at tt, sample 2, the step from
+* code 227 to 226 fell to gmin stepping, while an operating point at code
+* 226 started from the solution at code 227 converged in 15 iterations.
 dc vcode 0 255 1
 
 * Write the currents for the measurement script

@@ -59,8 +59,10 @@ Creset rst_n 0 5f
 
 * Starting point of the operating point
 * The drains start at the cascode amplifier's reference, vcasc a cascode's Vgs
-* above them and power_good high, as in the core's bench.
-.nodeset v(vgate)=1.17 v(vsense)=0.15 v(xcore.drain)=0.5 v(xcore.vcasc)=1.4 v(xcore.xcascode.error)=0.39
+* above them, the amplifier's output low enough that the follower conducts,
+* and power_good high, as in the core's bench.
+.nodeset v(vgate)=1.17 v(vsense)=0.15 v(xcore.drain)=0.5 v(xcore.vcasc)=1.4 v(xcore.xcascode.error)=0.2
+.nodeset v(xcore.xcascode.tail)=1.6 v(xcore.xcascode.mirror)=1.0 v(xcore.xcascode.reference)=0.5
 .nodeset v(xcore.power_good)={vdd}
 .option itl1=1000
 

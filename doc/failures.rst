@@ -769,3 +769,41 @@ Operating points fall to stepping with the gate amplifier
    mismatch samples are not solved: of ``dnl --samples 8`` at tt, sample 4
    converged by Newton's steps alone (0.155 LSB), while samples 1 to 3 fell to
    stepping from code 0 on and were stopped after 16 CPU-minutes.
+
+The DNL sweep steps gmin at every code at ss_cold
+-------------------------------------------------
+
+:Symptom: In a clean-clone CI run of this version, every ``dnl`` run at
+   ss_cold stepped gmin at nearly every code: 63 to 173 notes a sample after
+   11 to 30 CPU-minutes, about 40 codes in 30 minutes, so the sweep would have
+   passed its hour. The run was stopped. The nominal deck at ss_cold did the
+   same (codes 1 to 5 in 3 CPU-minutes), and so did an operating point at
+   code 100 from the bench's nodesets (about 9000 iterations), while 0 C and
+   27 C converged in 50 to 60 iterations.
+:Cause: The nodeset of the gate amplifier's output (0.39 V, taken at tt) sat
+   1.01 V below vcasc's (1.4 V). The follower's threshold is 1.13 V at
+   ss_cold, so Newton's steps started with the follower off and vcasc held
+   only by its current sources, and from there they did not settle. Copies of
+   the deck showed it: with the follower replaced by an ideal level shifter,
+   with the amplifier's output fixed, or with a nodeset of 0.27 V there, the
+   point converged in 40 to 60 iterations; a larger follower, a longer one, a
+   1.8 V device, a 200 kOhm to 5 MOhm load on the amplifier's output and
+   looser tolerances all still stepped.
+:Fix: The amplifier's output starts at 0.2 V in ``core_bench.inc``, ``sag``
+   and the model's bank deck, and at 0.1 V in ``casc_loop`` (vcasc 1.3 V),
+   so that the follower conducts from the first step at every corner. The
+   amplifier's tail (1.6 V), mirror (1.0 V) and reference (0.5 V) start where
+   they settle: without them the operating point of tt, sample 2, at code 255
+   took 7701 iterations and gmin stepping, with them 44.
+:Run: Operating points at codes 1 and 255 at tt, ss_cold and ff_hot, no
+   mismatch, on copies of the CI deck: 44 to 100 iterations, no stepping.
+   ``signoff sim`` of ``dnl`` at ss_cold, 8 samples, with the first fix:
+   145 s of wall time on 8 cores, one sample with 2 notes (one dynamic gmin
+   step), worst DNL 0.249 LSB; at ff_hot no notes. At tt, samples 2, 3, 6
+   and 8 still stepped at some codes (12 to 43 notes, 9 to 18 CPU-minutes a
+   sample). Their cause is the DC sweep's start at each point, a linear
+   extrapolation of the two points before it: the step from code 227 to 226
+   of sample 2 fell to gmin stepping, while an operating point at code 226
+   from the solution at 227 converged in 15 iterations. Sweeping from code
+   255 down, half-code steps and a gmin of 1e-10 S moved the notes between
+   samples and codes without removing them, and were left out.
