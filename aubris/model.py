@@ -260,10 +260,8 @@ Xcascode avdd 0 pbias vref_por avdd avdd drain vcasc cascode_amp
 Xbank iout 0 avdd vcasc drain 0 {' '.join(['gate'] * BITS)} {taps} sense_bank
 
 * Drains at the amplifier's reference, vcasc a cascode's Vgs above them and
-* the amplifier's output 1.2 V below vcasc, so that the follower conducts,
-* and the amplifier's tail, mirror and reference where they settle
+* the amplifier's output 1.2 V below vcasc, so that the follower conducts
 .nodeset v(drain)=0.5 v(vcasc)=1.4 v(xcascode.error)=0.2
-.nodeset v(xcascode.tail)=1.6 v(xcascode.mirror)=1.0 v(xcascode.reference)=0.5
 {CONTROL}dc vgate 0.8 1.6 0.001
 let mean = ({weights}) / {FULL_CODE}
 wrdata bank.txt mean

@@ -19,8 +19,12 @@ Aubris output cascode loop gain at codes 1, 128 and 255
 
 * Starting point of the cascode's gate, a gate-source voltage above the drains
 * The amplifier's output starts 1.2 V below vcasc, so that the follower
-* conducts at every corner (its threshold is 1.13 V at ss_cold).
+* conducts at every corner (its threshold is 1.13 V at ss_cold). Its tail (a
+* PMOS's Vgs above the drains), mirror (an NMOS's Vgs) and reference start
+* where they settle: without them the operating points of ss_cold at 0.7 V
+* stepped gmin 15 times, with them 3.
 .nodeset v(xcore.drain)=0.5 v(xcore.vcasc)=1.3 v(xcore.xcascode.error)=0.1
+.nodeset v(xcore.xcascode.tail)=1.6 v(xcore.xcascode.mirror)=1.0 v(xcore.xcascode.reference)=0.5
 
 * Current probe into the drain reference
 * A second excitation with vref_por quiet separates the drains' response to

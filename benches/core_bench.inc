@@ -78,11 +78,8 @@ Creset rst_n 0 5f
 * 1.13 V at ss_cold, and from 0.39 V on the amplifier's output (1.01 V
 * below vcasc) the follower started off there: Newton's steps then wandered
 * and every code of the DNL sweep fell to gmin stepping. From 0.2 V it
-* conducts at every corner. The amplifier's tail (a PMOS's Vgs above the
-* drains), its mirror (an NMOS's Vgs) and its reference start where they
-* settle; without them some mismatch samples at tt still stepped gmin.
+* conducts at every corner.
 .nodeset v(vgate)=1.17 v(vsense)=0.15 v(xcore.drain)=0.5 v(xcore.vcasc)=1.4 v(xcore.xcascode.error)=0.2
-.nodeset v(xcore.xcascode.tail)=1.6 v(xcore.xcascode.mirror)=1.0 v(xcore.xcascode.reference)=0.5
 .nodeset v(xcore.power_good)={vdd}
 
 * From these nodesets an operating point can take a few hundred of Newton's

@@ -62,7 +62,6 @@ Creset rst_n 0 5f
 * above them, the amplifier's output low enough that the follower conducts,
 * and power_good high, as in the core's bench.
 .nodeset v(vgate)=1.17 v(vsense)=0.15 v(xcore.drain)=0.5 v(xcore.vcasc)=1.4 v(xcore.xcascode.error)=0.2
-.nodeset v(xcore.xcascode.tail)=1.6 v(xcore.xcascode.mirror)=1.0 v(xcore.xcascode.reference)=0.5
 .nodeset v(xcore.power_good)={vdd}
 .option itl1=1000
 

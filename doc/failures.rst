@@ -791,10 +791,14 @@ The DNL sweep steps gmin at every code at ss_cold
    looser tolerances all still stepped.
 :Fix: The amplifier's output starts at 0.2 V in ``core_bench.inc``, ``sag``
    and the model's bank deck, and at 0.1 V in ``casc_loop`` (vcasc 1.3 V),
-   so that the follower conducts from the first step at every corner. The
-   amplifier's tail (1.6 V), mirror (1.0 V) and reference (0.5 V) start where
-   they settle: without them the operating point of tt, sample 2, at code 255
-   took 7701 iterations and gmin stepping, with them 44.
+   so that the follower conducts from the first step at every corner. In
+   ``casc_loop`` the amplifier's tail (1.6 V), mirror (1.0 V) and reference
+   (0.5 V) also start where they settle (ss_cold at 0.7 V: 3 gmin notes
+   against 15). The same three nodesets in ``core_bench.inc`` helped an
+   operating point of tt, sample 2, at code 255 (44 iterations against
+   7701), but in a CI run the DNL sweep of ss_cold, sample 3, then stepped
+   111 times and ran into its hour, against 1 note without them; they were
+   taken out of the core's bench again.
 :Run: Operating points at codes 1 and 255 at tt, ss_cold and ff_hot, no
    mismatch, on copies of the CI deck: 44 to 100 iterations, no stepping.
    ``signoff sim`` of ``dnl`` at ss_cold, 8 samples, with the first fix:
@@ -807,3 +811,20 @@ The DNL sweep steps gmin at every code at ss_cold
    from the solution at 227 converged in 15 iterations. Sweeping from code
    255 down, half-code steps and a gmin of 1e-10 S moved the notes between
    samples and codes without removing them, and were left out.
+
+The cascode's sidewall junction stops a power-up at -40 C
+---------------------------------------------------------
+
+:Symptom: In a CI run, ``casc_start`` at ss_cold with the pin at 5.0 V
+   stopped at 1.334 us with a timestep too small (trouble node ``vdvdd``'s
+   branch), AVDD at 0.275 V on its ramp. It stopped at the same time without
+   KLU and with a 5 ns step limit.
+:Cause: The cascode's p-well junction on the drains. With the pin at 5.0 V
+   and AVDD low, the drains sit about 0.32 V above AVDD, near the forward knee
+   of the junction's sidewall capacitance at -40 C. Copies of the deck ran
+   through with the junction's perimeter left out and stopped again (at
+   1.429 us) with its area left out.
+:Fix: The perimeter's 88 fF are given as 226.5 um2 more area (3678.6 um2 in
+   all) and no perimeter, on the cascode's junction only.
+:Run: The CI run's ``casc_start`` deck at ss_cold and 5.0 V, copied and run
+   with ngspice, with each junction.

@@ -82,8 +82,14 @@ D0 tap0 avdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=110.9 p
 * Cascode p-well junction
 * The output cascode's isolated p-well is the drain net, over a deep n-well
 * of its own on avdd. Area and perimeter in um are those of its drawn pocket
-* (deep n-well less n-well), three stacks of 64 fingers at l 0.5.
-Dcascode drain avdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=3452.1 pj=235.7
+* (deep n-well less n-well), three stacks of 64 fingers at l 0.5: 3452.1 um2
+* and 235.7 um. The perimeter's 88 fF are given as 226.5 um2 more area
+* (the sidewall's 0.374 fF/um over the area's 0.389 fF/um2) and no
+* perimeter. With AVDD ramping and the pin at 5.0 V the drains sit about
+* 0.32 V above AVDD, and at -40 C ngspice's sidewall term stopped the
+* transient there with a timestep too small (casc_start, ss_cold, 5.0 V);
+* the area term alone ran through.
+Dcascode drain avdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=3678.6
 
 * Wire estimates
 * vgate runs the length of the eight gate switches, vsense the length of the taps.

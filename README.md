@@ -114,7 +114,7 @@ The pin rows miss their limit. The cascode keeps DC changes of the pin off the b
 | dvdd | supply | DVDD | logic supply, 1.71 to 1.89 V |
 | vss | ground | | one ground for both domains |
 | vref | input | AVDD | 150 mV reference of the current loop, its source returned to vss_sense |
-| vss_sense | ground sense | | Kelvin return of vref from the bank's ground plate; carries no sink current |
+| vss_sense | ground sense | | Kelvin return of vref from the bank's ground plate; connect it to vref's return alone, never to the ground plane, or it carries sink current (0.37 mA and -0.32 % of full scale through 50 mOhm at tt) |
 | vref_por | input | AVDD | 1.2 V reference of the power-on reset, the zero phase and the trim |
 | ibias | input | AVDD | 10 uA bias current into the pin |
 | clk | input | DVDD | 2 MHz clock of the calibration logic |
