@@ -208,13 +208,13 @@ amplifier draws 80 uA, and its loop crosses at 20 to 30 MHz with at least
 code 0, ``disable``, a pin below 0.6 V, and before ``power_good``) the cascode
 is off and the drains sit at the reference.
 
-Over 0.7 to 5.0 V on the pin at code 255 the drains move by {DRAIN_MOTION}
-and vgate by {GATE_MOTION} ({COMP_RUN}). Slow changes of the pin therefore
+Over 0.7 to 5.0 V on the pin at code 255 the drains move by 1.92, 1.54 and 2.36 mV
+and vgate by 0.065, 0.032 and 0.133 mV (tt, ss_cold and ff_hot, ``comp``, extracted bank, the CI run of 24 December 2026). Slow changes of the pin therefore
 leave the current where it is. A 1 V/us ramp from 0.7 to 5.0 V and back moves
-iout by up to {RAMP_255} LSB at code 255 and {RAMP_128} LSB at code 128
-(tt, ss_cold, ff_hot). A dip from 1.5 V to 0.7 V with 200 ns edges returns
-with a peak of {DIP_255} LSB at code 255 and {DIP_128} LSB at code 128
-({PIN_RUN}). The peak is a spike of about 10 ns at the start of the rising
+iout by up to 0.58, 0.41 and 0.84 LSB at code 255 and 0.26, 0.23 and 0.33 LSB at code 128
+(tt, ss_cold, ff_hot). Dips from 1.5 V to 0.7, 0.8 and 1.0 V with 200 ns
+edges return with a peak of at most 2.17, 1.63 and 3.17 LSB at code 255 and 0.95, 0.84 and 1.23 LSB at code 128
+(tt, ss_cold and ff_hot, ``pin``, extracted bank, the same CI run). The peak is a spike of about 10 ns at the start of the rising
 edge: the edge drives about 5.6 uA into the cascode's gate through its
 1.4 pF of gate-drain capacitance, faster than the follower can hold the
 gate. It misses the project's 1 LSB row, which stays open. Keep the laser's
@@ -390,19 +390,15 @@ search of the power-up (18 us at 2 MHz) with ``iout`` off and ``ready`` low.
 ``vref_por`` (0.6 V), so a dip of the laser's supply ends with a clean return
 from zero instead of a current peak. A dip that stays between 0.6 V and 0.7 V
 is not caught and overshoots on its return (15.9 LSB at code 255 for 0.65 V,
-tt, bench ``dropout``, extracted bank, run outside the sign-off). The monitor draws 2 uA from
+tt, bench ``dropout``, extracted bank, a run outside the sign-off of the circuit
+before the output cascode). The monitor draws 2 uA from
 ``vref_por`` and about 4 uA from AVDD. ``output_control.rst`` describes all
-three, and the rows are in the table of the project's own rows below.
+three, and their rows are among the project's own rows in the Results table below.
 
 Results
 -------
 
-The figures below come from the full ``signoff run`` of CI in a clean clone
-of the circuit before the output cascode and the Kelvin return were added,
-with fixed seeds, unless the Run column says otherwise (Run CI). They have not
-been redrawn for this version: its own run leaves every row's figure in
-``build/signoff/aubris/spec/table.md`` after ``make signoff``, and the rows of
-the output pin are given under Output pin. The
+Every figure below comes from one run: the clean-clone CI run of this version on 24 December 2026 (.ci/run with an empty HOME and nothing beside the clone). The
 View column says what was simulated:
 
 - extracted: the whole circuit or its core, with the sense bank as the drawn
@@ -414,9 +410,15 @@ View column says what was simulated:
   simulations at the same corner and the bank extracted;
 - logic: the Icarus bench or the routed flow of the calibration logic.
 
-Mismatch rows give the worst of their samples.
+Mismatch rows give the worst of their samples, and every other row the worst
+of its runs at that corner (codes, pin voltages, orders). The full-scale
+current and the quiescent current are held at tt only. The worst DNL of the drawn bank's own
+configuration comes from ``signoff run signoff/sense_bank.toml`` in the same
+CI run. The logic rows have no process corner, and the flow times its own slow
+and fast corners. The rows after the specification's are the project's own,
+for the cases that its design reviews raised.
 
-.. list-table:: The specification's rows
+.. list-table:: Every row of this version
    :header-rows: 1
 
    * - Row
@@ -426,71 +428,62 @@ Mismatch rows give the worst of their samples.
      - ff_hot
      - View
      - Bench
-     - Run
    * - Residual offset after trim, 12 samples (mV)
      - at most 0.6
-     - 0.160
-     - 0.134
-     - 0.168
+     - 0.159
+     - 0.158
+     - 0.178
      - extracted
      - ``cal``
-     - CI
    * - Residual offset, stretch (mV)
      - at most 0.3
-     - 0.232
+     - 0.231
      - 0.218
      - 0.241
      - model
      - ``model``
-     - CI
    * - Worst DNL over all codes at 1.5 V, 8 samples (LSB)
      - at most 0.8
-     - 0.268
-     - 0.269
-     - 0.274
+     - 0.243
+     - 0.249
+     - 0.251
      - extracted
      - ``dnl``
-     - CI
    * - Worst DNL, the drawn bank's own configuration, 8 samples (LSB)
      - at most 0.8
-     - 0.268
+     -
      -
      -
      - extracted
      - ``dnl``
-     - CI
    * - Worst INL, stretch (LSB)
      - at most 1
-     - 0.280
-     - 0.279
-     - 0.288
+     - 0.275
+     - 0.275
+     - 0.282
      - model
      - ``model``
-     - CI
    * - Deviation from the 2.5 V current, 0.7 to 5.0 V, code 255 (%)
      - at most 1
-     - 0.0024
-     - 0.0024
-     - 0.0027
+     - 1e-06
+     - 1e-06
+     - 9e-07
      - extracted
      - ``comp``
-     - CI
    * - Output noise, code 255, 1 kHz to 10 MHz, estimate from .noise (uA rms)
      - at most 15
-     - 2.46
-     - 2.09
-     - 2.89
+     - 2.433
+     - 2.060
+     - 2.873
      - extracted
      - ``noise``
-     - CI
    * - Power-up to calibrated code-128 current (us)
      - at most 30
-     - 18.19
-     - 18.18
-     - 18.20
+     - 18.244
+     - 18.214
+     - 18.274
      - extracted
      - ``top``
-     - CI
    * - Rising reset threshold (V)
      - 2.55 to 2.85
      - 2.721
@@ -498,7 +491,6 @@ Mismatch rows give the worst of their samples.
      - 2.723
      - schematic
      - ``por``
-     - CI
    * - Reset hysteresis (mV)
      - at least 50
      - 120.0
@@ -506,47 +498,41 @@ Mismatch rows give the worst of their samples.
      - 114.8
      - schematic
      - ``por``
-     - CI
    * - AVDD quiescent current (uA)
      - at most 300 at tt
-     - 114.4
-     - 108.5
-     - 120.0
+     - 195.4
+     -
+     -
      - extracted
      - ``top``
-     - CI
    * - Full-scale current (mA)
      - 12.6225 to 12.8775 at tt
-     - 12.780
-     - 11.630
-     - 14.401
+     - 12.787
+     -
+     -
      - extracted
      - ``top``
-     - CI
    * - Full-scale error against 255 x Vref / R_unit (%)
      - within 1
-     - 0.081
-     - 0.087
-     - 0.071
+     - 0.143
+     - 0.148
+     - 0.138
      - extracted
      - ``top``
-     - CI
-   * - Phase margin, worst of codes 1 and 255 (deg)
+   * - Phase margin of the current loop, worst of codes 1 and 255 (deg)
      - at least 45
-     - 77.4
-     - 78.2
-     - 76.7
+     - 77.769
+     - 78.492
+     - 77.19
      - extracted
      - ``loop``
-     - CI
    * - Model full scale against transistors at trim code 16 (%)
      - within 0.5
-     - 0.025
-     - 0.017
-     - 0.038
+     - 0.032
+     - 0.035
+     - 0.026
      - model
      - ``model``
-     - CI
    * - Logic bench failures
      - 0
      - 0
@@ -554,7 +540,6 @@ Mismatch rows give the worst of their samples.
      -
      - logic
      - ``sar_rtl``
-     - CI
    * - Routing violations
      - 0
      - 0
@@ -562,176 +547,230 @@ Mismatch rows give the worst of their samples.
      -
      - logic
      - ``sar_flow``
-     - CI
    * - Worst setup slack, slow and fast with a 5 % derate (ns)
      - at least 0
-     - 397
+     - 397.1
      -
      -
      - logic
      - ``sar_flow``
-     - CI
    * - Worst hold slack, slow and fast with a 5 % derate (ns)
      - at least 0
-     - 0.134
+     - 0.144
      -
      -
      - logic
      - ``sar_flow``
-     - CI
-
-The full-scale current and the quiescent current are held at tt only. The
-full-scale current follows the sheet resistance of res_high_po, so its error
-against the corner's own unit resistor is the row held at every corner. The
-worst DNL of the drawn bank's own configuration comes from ``signoff run
-signoff/sense_bank.toml`` in the same CI run. The logic rows have no process
-corner, and the flow times its own slow and fast corners.
-
-The project adds rows of its own for the cases that its design reviews raised.
-All come from the CI run, and all are extracted views except the two model
-rows.
-
-.. list-table:: The project's own rows
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Bench
    * - 128 to 129 step change with a 3 mV shift on the LSB NMOS (LSB)
      - within 0.1
-     - 0.0033
-     - 0.0043
-     - 0.0027
+     - 0.0031
+     - 0.0041
+     - 0.0026
+     - extracted
      - ``r1``
    * - Switch noise estimate against 4kT/R, through the series wire (%)
      - within 2
-     - -0.28
-     - -0.49
-     - 0.06
+     - -0.282
+     - -0.486
+     - 0.059
+     - schematic
      - ``noise_ka``
    * - The same, through the switch's own drain resistance (%)
      - within 2
-     - -0.27
-     - -0.25
-     - -0.29
+     - -0.268
+     - -0.255
+     - -0.287
+     - schematic
      - ``noise_ka``
    * - iout while DVDD is absent after AVDD (uA)
      - at most 5
-     - 0.021
-     - 0.024
-     - 0.047
+     - 0.084
+     - 0.107
+     - 0.076
+     - extracted
      - ``order``
    * - Code-128 current after DVDD comes up last (%)
      - within 1
-     - 0.050
-     - 0.052
-     - 0.037
+     - 0.106
+     - 0.103
+     - 0.100
+     - extracted
      - ``order``
    * - Recalibration after a DVDD dropout
      - 1
      - 1
      - 1
      - 1
+     - extracted
      - ``order``
    * - Code-128 current after a power-up at code 0 (%)
      - within 1
-     - 0.049
-     - 0.052
-     - 0.036
+     - 0.106
+     - 0.103
+     - 0.099
+     - extracted
      - ``code0``
    * - Overshoot of the 0 to 128 step after a power-up at code 0 (LSB)
      - at most 1
-     - 4e-7
-     - 6e-7
-     - 2e-6
+     - 5e-04
+     - 2e-04
+     - 0.0047
+     - extracted
      - ``code0``
    * - Residual at 85 C with the code found at -40 C, 4 samples (mV)
      - at most 0.6
-     - 0.137
-     - 0.142
-     - 0.181
+     - 0.127
+     - 0.247
+     - 0.141
+     - extracted
      - ``drift``
    * - Latch threshold in calibration, referred to the input (uV)
      - within 50
-     - 4.7
-     - 15.7
-     - -16.4
+     - 4.768
+     - 15.177
+     - -15.65
+     - extracted
      - ``latch_cal``
-   * - Largest iout before power_good, either order (uA)
+   * - Largest iout before power_good, references on from the start or following AVDD (uA)
      - at most 5
-     - 1.38
-     - 0.55
-     - 0.74
+     - 1.076
+     - 2.304
+     - 0.684
+     - extracted
      - ``ramp``
-   * - Code-128 current with ``vref_por`` or ``ibias`` 20 us late (%)
+   * - iout with AVDD absent, DVDD present or absent, pin swept to 5.0 V, code 255 (uA)
+     - at most 5
+     - 0.001
+     - 9e-04
+     - 0.026
+     - extracted
+     - ``unpowered``
+   * - Code-128 current with vref_por or ibias 20 us after AVDD (%)
      - within 1
-     - 0.050
-     - 0.052
-     - 0.036
+     - 0.106
+     - 0.103
+     - 0.100
+     - extracted
      - ``late_ref``
    * - Model 63 to 64 and 127 to 128 steps against the core on transistors, no mismatch (LSB)
      - within 0.05
-     - -0.0007
-     - -0.0009
-     - 0.0032
+     - 6e-04
+     - 4e-05
+     - 0.0053
+     - model
      - ``model``
-   * - Model noise at code 255 against ``.noise``, worst of three densities and the rms (%)
+   * - Model noise at code 255 against the noise bench's deck, worst of three densities and the rms (%)
      - within 10
-     - -0.45
-     - -0.74
-     - -0.33
+     - -5.203
+     - -3.751
+     - -7.635
+     - model
      - ``model``
    * - Peak above the code's current after a 5 us pin dropout to 0 V or 0.2 V, codes 128 and 255 (LSB)
      - at most 1
-     - 6e-7
-     - 4e-6
-     - 0.0006
+     - 0.082
+     - 0.111
+     - 0.432
+     - extracted
      - ``dropout``
    * - Disable to iout below 5 uA, code 255, clock running or stopped (us)
      - at most 1
-     - 0.044
-     - 0.043
-     - 0.048
+     - 0.147
+     - 0.164
+     - 0.128
+     - extracted
      - ``disable``
    * - iout while disabled, from 1 us after disable rises (uA)
      - at most 5
-     - 0.0014
-     - 0.0006
-     - 0.042
+     - 0.035
+     - 0.044
+     - 0.025
+     - extracted
      - ``disable``
    * - Disable falling to within 1 % of the code-255 current (us)
      - at most 10
-     - 1.52
-     - 1.48
-     - 1.58
+     - 1.602
+     - 1.532
+     - 1.702
+     - extracted
      - ``disable``
    * - Peak above the code-255 current after disable falls (LSB)
      - at most 1
-     - -0.0004
-     - -0.0004
-     - -0.0007
+     - 0.285
+     - 0.415
+     - 0.142
+     - extracted
      - ``disable``
    * - Trim code kept, ready high and no calibration through both pulses
      - 1
      - 1
      - 1
      - 1
+     - extracted
      - ``disable``
    * - iout during a calibration on request (uA)
      - at most 5
-     - 3.12
-     - 2.85
-     - 2.98
+     - 4.701
+     - 2.765
+     - 4.507
+     - extracted
      - ``disable``
    * - Code-255 current after a calibration on request, against before it (%)
      - within 1
-     - 3e-5
-     - 2e-5
-     - 2e-5
+     - -1e-04
+     - -2e-04
+     - 2e-05
+     - extracted
      - ``disable``
+   * - Largest iout change during 1 V/us pin ramps, 0.7 to 5.0 V and back, codes 128 and 255 (LSB)
+     - at most 1
+     - 0.583
+     - 0.412
+     - 0.842
+     - extracted
+     - ``pin``
+   * - Peak above the code's current after dips from 1.5 V to 0.7, 0.8 and 1.0 V, codes 128 and 255 (LSB); unmet, on the pending list
+     - at most 1
+     - 2.173
+     - 1.628
+     - 3.169
+     - extracted
+     - ``pin``
+   * - Full-scale error with 50 mOhm and 1 nH in the vss return, vref on vss_sense (%)
+     - within 0.15
+     - 0.138
+     - 0.139
+     - 0.135
+     - extracted
+     - ``kelvin``
+   * - Phase margin of the cascode's own loop, codes 1, 128 and 255, pin at 0.7 and 5.0 V (deg)
+     - at least 45
+     - 50.367
+     - 51.573
+     - 47.962
+     - extracted
+     - ``casc_loop``
+   * - Peak above the code-255 current after a power-up at code 255, pin at 0.7 and 5.0 V (LSB)
+     - at most 1
+     - 2e-05
+     - 3e-06
+     - 2e-04
+     - extracted
+     - ``casc_start``
+   * - Code-255 current after that power-up (%)
+     - within 1
+     - 0.138
+     - 0.139
+     - 0.135
+     - extracted
+     - ``casc_start``
+   * - Peak of the steps from code 0 to 1 and to 255, pin at 0.7 and 5.0 V (LSB)
+     - at most 1
+     - 0.0029
+     - 0.034
+     - 0.0063
+     - extracted
+     - ``casc_step``
 
 Full scale at the resistor corners
 ----------------------------------

@@ -366,7 +366,9 @@ block, find the rows that cover it and rerun their benches.
        26.7, 24.2 and 28.9 and 4.3, 3.8 and 4.5 LSB before the cascode. The
        255 to 0 peak grew by 3 to 7 LSB, all under 1 ns; with the regulated
        cascode it was 24.4 LSB at tt (schematic bank), so the cascode's gate
-       bias moves it. Not removed.
+       bias moves it. Not removed. With the gate amplifier as built (CI run
+       of 24 December 2026): 255 to 0 16.8, 15.1 and 17.9 LSB, 128 to 0 2.6,
+       2.3 and 2.8 LSB.
    * - T1
      - serious
      - ``pin`` with the drains saved, code 255: the drains followed the pin by
@@ -386,18 +388,31 @@ block, find the rows that cover it and rerun their benches.
        at 0.7 and 5.0 V); ``casc_start`` and ``casc_step`` (power-up at
        code 255 and steps from code 0, peaks at most 1 LSB, current within
        1 %), every corner; ``pin`` at ss_hot with the crossings.
-     - {T1_RESULT}
+     - ``comp``, CI run of 24 December 2026, extracted bank: the drains
+       move 1.92, 1.54 and 2.36 mV and vgate 0.065, 0.032 and 0.133 mV over
+       0.7 to 5.0 V at code 255 (tt, ss_cold, ff_hot), against 116 mV of
+       drain motion (tt) before. ``pin``, same run: ramps 0.58, 0.41 and
+       0.84 LSB at code 255 (met); dips 2.17, 1.63 and 3.17 LSB at code 255
+       and 0.95, 0.84 and 1.23 LSB at code 128 (unmet, pending; three
+       attempts and their analysis in the design failures). ``casc_loop``:
+       50.4, 51.6 and 48.0 deg. ``casc_start``: peaks at most 1.8e-4 LSB,
+       current within 0.139 %. ``casc_step``: peaks at most 0.034 LSB.
+       ``pin`` at ss_hot with the crossings (``signoff sim``): ramps 0.26 and
+       0.60 LSB, dips 0.98 and 2.24 LSB (codes 128 and 255).
    * - T2
      - moderate
      - The cascode's isolated p-well (the drains' net) had no junction
        device. AVDD absent and the pin at 5.0 V, the drains floated to
        1.1 V, where silicon forward-biases that junction into AVDD.
      - The kit's p-well junction on ``drain``, with the drawn pocket's area
-       and perimeter (3452.1 um2, 235.7 um), as on the branches.
+       (3452.1 um2) and its perimeter (235.7 um) given as 226.5 um2 more area,
+       since the sidewall term stopped a power-up at -40 C (design failures,
+       "The cascode's sidewall junction stops a power-up at -40 C").
      - ``unpowered``, a row of the project's own (``unpowered_iout``, at most
        5 uA) with AVDD absent, DVDD present and absent, the pin swept to
        5.0 V, every corner.
-     - {T2_RESULT}
+     - ``unpowered``, CI run of 24 December 2026: at most 0.0010,
+       0.00093 and 0.026 uA (tt, ss_cold, ff_hot), DVDD present or absent.
    * - T3
      - minor
      - ``vss_sense`` tied to the board through 50 mOhm beside the die's
@@ -424,5 +439,15 @@ block, find the rows that cover it and rerun their benches.
        that start in run. ``make convergence`` counts the stepping notes of
        a run folder, and CI prints the counts. ``dnl`` gets 60 minutes a run.
      - The stepping counts of the CI run, bench by bench.
-     - {T5_RESULT}
+     - ``make convergence`` on the CI run of 24 December 2026: 289 gmin
+       notes over 165 runs of the whole circuit's configuration, no source or
+       transient stepping, every run converged. A first CI run of the
+       regulated design stepped at nearly every code of every ``dnl`` run at
+       ss_cold and was stopped: the amplifier's output nodeset left its
+       follower off there, now mended. Left: ``dnl`` 129 (tt samples 2, 3
+       and 8, 21 to 28 each; the DC sweep's linear extrapolation of the
+       start of each point, which the design failures show), ``unpowered``
+       52, ``model`` 40 (38 at ss_cold), ``cal`` 25 (one at a transient's
+       first operating point), ``casc_loop`` 12, ``drift`` 6, ``comp`` 5 and
+       3 or fewer in the others. Zero is not reached.
 

@@ -30,80 +30,77 @@ Aubris is an 8-bit programmable current sink for the bias of a laser in an optic
 
 ## Results
 
-Every figure below comes from the full `signoff run` of CI in a clean clone, with fixed seeds, of the circuit before the output cascode and the Kelvin return were added; the tables have not been redrawn for this version, whose own run leaves each row's figure in build/signoff/aubris/spec/table.md, and the new rows are given below them. Unless a row says model or logic, it is a transistor simulation of the whole circuit in which the sense bank is the drawn layout, extracted by Magic with its strap and contact network added (`build/pex/sense_bank.spice`), and every other block is its schematic. The sign-off labels these rows "schematic" because the configuration is of kind models, but its netlists hold the extracted bank. The logic rows come from the Icarus bench and the routed flow. The corners are tt (27 C, 3.3 V), ss_cold (-40 C, 2.97 V, high resistance and capacitance) and ff_hot (85 C, 3.63 V, low). Mismatch runs give the worst of their samples.
+Every figure below comes from one run: the clean-clone CI run of this version on 24 December 2026 (.ci/run with an empty HOME and nothing beside the clone). Unless the View column says model, logic or schematic, a row is a transistor simulation of the whole circuit or its core in which the sense bank is the drawn layout, extracted by Magic with its strap and contact network added (`build/pex/sense_bank.spice`), and every other block is its schematic. The sign-off labels these rows "schematic" because the configuration is of kind models, but its netlists hold the extracted bank. The corners are tt (27 C, 3.3 V), ss_cold (-40 C, 2.97 V, high resistance and capacitance) and ff_hot (85 C, 3.63 V, low). Mismatch rows give the worst of their samples, every other row the worst of its runs at that corner. The rows after the specification's are the project's own, for the cases that its design reviews raised.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Residual offset after trim (12 samples) | at most 0.6 mV | 0.160 | 0.134 | 0.168 | cal |
-| Worst DNL over all codes at 1.5 V (8 samples) | at most 0.8 LSB | 0.268 | 0.269 | 0.274 | dnl |
-| Worst DNL, sense bank extracted (8 samples, analog configuration) | at most 0.8 LSB | 0.268 | | | dnl |
-| Full-scale current, whole circuit | 12.6225 to 12.8775 mA | 12.780 | | | top |
-| Full-scale error against 255 x Vref / R_unit | within 1 % | 0.081 | 0.087 | 0.071 | top |
-| Power-up to calibrated code-128 current | at most 30 us | 18.19 | 18.18 | 18.20 | top |
-| AVDD quiescent current | at most 300 uA | 114.4 | | | top |
-| Compliance, 0.7 to 5.0 V at code 255 | at most 1 % | 0.0024 | 0.0024 | 0.0027 | comp |
-| Phase margin, worst of codes 1 and 255 | at least 45 deg | 77.4 | 78.2 | 76.7 | loop |
-| Output noise at code 255, 1 kHz to 10 MHz (estimate from .noise) | at most 15 uA rms | 2.46 | 2.09 | 2.89 | noise |
-| Rising reset threshold | 2.55 to 2.85 V | 2.721 | 2.717 | 2.723 | por |
-| Reset hysteresis | at least 50 mV | 120.0 | 120.6 | 114.8 | por |
-| Model full scale against transistors at trim code 16 | within 0.5 % | 0.025 | 0.017 | 0.038 | model |
-| Logic bench failures | 0 | 0 | | | sar_rtl |
-| Logic routed with the stock flow: violations, worst setup and hold slack at slow and fast with a 5 % derate | 0, 0 ns, 0 ns | 0, 397 ns, 0.144 ns | | | sar_flow |
+| Row | Limit | tt | ss_cold | ff_hot | View | Bench |
+|---|---|---|---|---|---|---|
+| Residual offset after trim, 12 samples (mV) | at most 0.6 | 0.159 | 0.158 | 0.178 | extracted | cal |
+| Residual offset, stretch (mV) | at most 0.3 | 0.231 | 0.218 | 0.241 | model | model |
+| Worst DNL over all codes at 1.5 V, 8 samples (LSB) | at most 0.8 | 0.243 | 0.249 | 0.251 | extracted | dnl |
+| Worst DNL, the drawn bank's own configuration, 8 samples (LSB) | at most 0.8 |  |  |  | extracted | dnl |
+| Worst INL, stretch (LSB) | at most 1 | 0.275 | 0.275 | 0.282 | model | model |
+| Deviation from the 2.5 V current, 0.7 to 5.0 V, code 255 (%) | at most 1 | 1e-06 | 1e-06 | 9e-07 | extracted | comp |
+| Output noise, code 255, 1 kHz to 10 MHz, estimate from .noise (uA rms) | at most 15 | 2.433 | 2.060 | 2.873 | extracted | noise |
+| Power-up to calibrated code-128 current (us) | at most 30 | 18.244 | 18.214 | 18.274 | extracted | top |
+| Rising reset threshold (V) | 2.55 to 2.85 | 2.721 | 2.717 | 2.723 | schematic | por |
+| Reset hysteresis (mV) | at least 50 | 120.0 | 120.6 | 114.8 | schematic | por |
+| AVDD quiescent current (uA) | at most 300 at tt | 195.4 |  |  | extracted | top |
+| Full-scale current (mA) | 12.6225 to 12.8775 at tt | 12.787 |  |  | extracted | top |
+| Full-scale error against 255 x Vref / R_unit (%) | within 1 | 0.143 | 0.148 | 0.138 | extracted | top |
+| Phase margin of the current loop, worst of codes 1 and 255 (deg) | at least 45 | 77.769 | 78.492 | 77.19 | extracted | loop |
+| Model full scale against transistors at trim code 16 (%) | within 0.5 | 0.032 | 0.035 | 0.026 | model | model |
+| Logic bench failures | 0 | 0 |  |  | logic | sar_rtl |
+| Routing violations | 0 | 0 |  |  | logic | sar_flow |
+| Worst setup slack, slow and fast with a 5 % derate (ns) | at least 0 | 397.1 |  |  | logic | sar_flow |
+| Worst hold slack, slow and fast with a 5 % derate (ns) | at least 0 | 0.144 |  |  | logic | sar_flow |
+| 128 to 129 step change with a 3 mV shift on the LSB NMOS (LSB) | within 0.1 | 0.0031 | 0.0041 | 0.0026 | extracted | r1 |
+| Switch noise estimate against 4kT/R, through the series wire (%) | within 2 | -0.282 | -0.486 | 0.059 | schematic | noise_ka |
+| The same, through the switch's own drain resistance (%) | within 2 | -0.268 | -0.255 | -0.287 | schematic | noise_ka |
+| iout while DVDD is absent after AVDD (uA) | at most 5 | 0.084 | 0.107 | 0.076 | extracted | order |
+| Code-128 current after DVDD comes up last (%) | within 1 | 0.106 | 0.103 | 0.100 | extracted | order |
+| Recalibration after a DVDD dropout | 1 | 1 | 1 | 1 | extracted | order |
+| Code-128 current after a power-up at code 0 (%) | within 1 | 0.106 | 0.103 | 0.099 | extracted | code0 |
+| Overshoot of the 0 to 128 step after a power-up at code 0 (LSB) | at most 1 | 5e-04 | 2e-04 | 0.0047 | extracted | code0 |
+| Residual at 85 C with the code found at -40 C, 4 samples (mV) | at most 0.6 | 0.127 | 0.247 | 0.141 | extracted | drift |
+| Latch threshold in calibration, referred to the input (uV) | within 50 | 4.768 | 15.177 | -15.65 | extracted | latch_cal |
+| Largest iout before power_good, references on from the start or following AVDD (uA) | at most 5 | 1.076 | 2.304 | 0.684 | extracted | ramp |
+| iout with AVDD absent, DVDD present or absent, pin swept to 5.0 V, code 255 (uA) | at most 5 | 0.001 | 9e-04 | 0.026 | extracted | unpowered |
+| Code-128 current with vref_por or ibias 20 us after AVDD (%) | within 1 | 0.106 | 0.103 | 0.100 | extracted | late_ref |
+| Model 63 to 64 and 127 to 128 steps against the core on transistors, no mismatch (LSB) | within 0.05 | 6e-04 | 4e-05 | 0.0053 | model | model |
+| Model noise at code 255 against the noise bench's deck, worst of three densities and the rms (%) | within 10 | -5.203 | -3.751 | -7.635 | model | model |
+| Peak above the code's current after a 5 us pin dropout to 0 V or 0.2 V, codes 128 and 255 (LSB) | at most 1 | 0.082 | 0.111 | 0.432 | extracted | dropout |
+| Disable to iout below 5 uA, code 255, clock running or stopped (us) | at most 1 | 0.147 | 0.164 | 0.128 | extracted | disable |
+| iout while disabled, from 1 us after disable rises (uA) | at most 5 | 0.035 | 0.044 | 0.025 | extracted | disable |
+| Disable falling to within 1 % of the code-255 current (us) | at most 10 | 1.602 | 1.532 | 1.702 | extracted | disable |
+| Peak above the code-255 current after disable falls (LSB) | at most 1 | 0.285 | 0.415 | 0.142 | extracted | disable |
+| Trim code kept, ready high and no calibration through both pulses | 1 | 1 | 1 | 1 | extracted | disable |
+| iout during a calibration on request (uA) | at most 5 | 4.701 | 2.765 | 4.507 | extracted | disable |
+| Code-255 current after a calibration on request, against before it (%) | within 1 | -1e-04 | -2e-04 | 2e-05 | extracted | disable |
+| Largest iout change during 1 V/us pin ramps, 0.7 to 5.0 V and back, codes 128 and 255 (LSB) | at most 1 | 0.583 | 0.412 | 0.842 | extracted | pin |
+| Peak above the code's current after dips from 1.5 V to 0.7, 0.8 and 1.0 V, codes 128 and 255 (LSB); unmet, on the pending list | at most 1 | 2.173 | 1.628 | 3.169 | extracted | pin |
+| Full-scale error with 50 mOhm and 1 nH in the vss return, vref on vss_sense (%) | within 0.15 | 0.138 | 0.139 | 0.135 | extracted | kelvin |
+| Phase margin of the cascode's own loop, codes 1, 128 and 255, pin at 0.7 and 5.0 V (deg) | at least 45 | 50.367 | 51.573 | 47.962 | extracted | casc_loop |
+| Peak above the code-255 current after a power-up at code 255, pin at 0.7 and 5.0 V (LSB) | at most 1 | 2e-05 | 3e-06 | 2e-04 | extracted | casc_start |
+| Code-255 current after that power-up (%) | within 1 | 0.138 | 0.139 | 0.135 | extracted | casc_start |
+| Peak of the steps from code 0 to 1 and to 255, pin at 0.7 and 5.0 V (LSB) | at most 1 | 0.0029 | 0.034 | 0.0063 | extracted | casc_step |
 
-The Python model (bench `model`) takes its parameters from block simulations at the same corner, the bank extracted, and runs 10,000 seeded samples. It reads the drawn bank (build/gds/sense_bank.gds) and builds the same strap and contact network as `aubris/straps.py` does for the extraction, so every unit weighs in its branch as its place in the network makes it, the branches share the vss strap, and the tap switches' currents flow in the bank. The model stops with an error if the GDS is missing. The figures below are from the model runs of the same CI run, except the CPU time, which is from `signoff sim signoff/aubris.toml model` at each corner.
+`signoff run signoff/aubris.toml` ends SIGNOFF OPEN in that run: 45 of 46 rows met, the one miss (`pin_dip`) on the pending list, and 4 of 4 planted faults caught. `signoff run signoff/sense_bank.toml` (DRC, LVS, extraction, the extracted DNL row and the planted layout fault) ends SIGNOFF PASS. Only SIGNOFF PASS is signed off, so the whole circuit is not signed off while `pin_dip` stays open. The drawn bank is DRC-clean in the kit's KLayout deck and in Magic's full rules, and LVS matches. The run took {WALL} of wall time on 8 cores ({CPU} CPU-minutes, user plus system), the spec stage of the whole circuit 2679 s and its faults 366 s.
+
+The Python model (bench `model`) takes its parameters from block simulations at the same corner, the bank extracted, and runs 10,000 seeded samples. It reads the drawn bank (build/gds/sense_bank.gds) and builds the same strap and contact network as `aubris/straps.py` does for the extraction, so every unit weighs in its branch as its place in the network makes it, the branches share the vss strap, and the tap switches' currents flow in the bank. The model stops with an error if the GDS is missing. Its other figures, from the same CI run:
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Worst residual offset (mV, stretch limit 0.3) | 0.232 | 0.218 | 0.241 |
-| Worst INL (LSB, stretch limit 1) | 0.280 | 0.279 | 0.288 |
-| Worst DNL (LSB) | 0.405 | 0.394 | 0.424 |
+| Worst residual offset (mV, stretch limit 0.3) | 0.231 | 0.218 | 0.241 |
+| Worst INL (LSB, stretch limit 1) | 0.275 | 0.275 | 0.282 |
+| Worst DNL (LSB) | 0.382 | 0.365 | 0.405 |
 | Sigma of the 127 to 128 step (LSB) | 0.098 | 0.095 | 0.102 |
 | Sigma of the 128 to 129 step (LSB) | 0.0072 | 0.0071 | 0.0075 |
 | Yield of the residual offset (0.6 mV), the DNL (0.8 LSB), both stretch rows, and all together | 100 % | 100 % | 100 % |
 | Samples whose offset is outside the trim range | 0 | 0 | 0 |
-| Bench CPU time (s) | 85 | 92 | 96 |
 
-The project adds rows of its own for the cases that its design reviews raised:
+The output pin's dip row is unmet and stays on the pending list. The cascode keeps DC changes of the pin off the bank (the drains move 1.92 / 1.54 / 2.36 mV over 0.7 to 5.0 V at code 255, tt / ss_cold / ff_hot), but a fast rising edge of the pin couples about 5.6 uA into the cascode's gate through its gate-drain capacitance, faster than the gate amplifier's follower can hold it, and the spike reaches the bank. Three recorded attempts on the regulated design and their analysis are in [doc/failures.rst](doc/failures.rst); the quiescent current budget (300 uA) rules out the follower current that would bring the dip under 1 LSB. The quiescent current is 195.4 uA at tt with the gate amplifier, as it was with the passive cascode's bias.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| 128 to 129 step change with a 3 mV shift on the LSB NMOS | within 0.1 LSB | 0.0033 | 0.0043 | 0.0027 | r1 |
-| Switch noise estimate against 4kT/R, through the series wire | within 2 % | -0.28 | -0.49 | 0.06 | noise_ka |
-| The same, through the switch's own drain resistance | within 2 % | -0.27 | -0.25 | -0.29 | noise_ka |
-| iout while DVDD is absent after AVDD | at most 5 uA | 0.021 | 0.024 | 0.047 | order |
-| Code-128 current after DVDD comes up last | within 1 % | 0.050 | 0.052 | 0.037 | order |
-| Recalibration after a DVDD dropout | 1 | 1 | 1 | 1 | order |
-| Code-128 current after a power-up at code 0 | within 1 % | 0.049 | 0.052 | 0.036 | code0 |
-| Overshoot of the 0 to 128 step after a power-up at code 0 | at most 1 LSB | 4e-7 | 6e-7 | 2e-6 | code0 |
-| Residual at 85 C with the code found at -40 C (4 samples) | at most 0.6 mV | 0.137 | 0.142 | 0.181 | drift |
-| Latch threshold in calibration, referred to the input | within 50 uV | 4.7 | 15.7 | -16.4 | latch_cal |
-| Largest iout before power_good, references on from the start or following AVDD | at most 5 uA | 1.38 | 0.55 | 0.74 | ramp |
-| Code-128 current with vref_por or ibias 20 us after AVDD | within 1 % | 0.050 | 0.052 | 0.036 | late_ref |
-| Model 63 to 64 and 127 to 128 steps without mismatch against the core on transistors with the extracted bank (worst difference) | within 0.05 LSB | -0.0007 | -0.0009 | 0.0032 | model |
-| Model output noise at code 255 against the noise bench's deck, worst of 1 kHz, 100 kHz and 1 MHz and the rms (both estimates from .noise) | within 10 % | -0.45 | -0.74 | -0.33 | model |
-| Peak above the code's current after a 5 us pin dropout to 0 V or 0.2 V, codes 128 and 255 | at most 1 LSB | 6e-7 | 4e-6 | 0.0006 | dropout |
-| Disable to iout below 5 uA, clock running or stopped, code 255 | at most 1 us | 0.044 | 0.043 | 0.048 | disable |
-| iout while disabled, from 1 us after disable | at most 5 uA | 0.0014 | 0.0006 | 0.042 | disable |
-| Disable falling to within 1 % of the code-255 current | at most 10 us | 1.52 | 1.48 | 1.58 | disable |
-| Peak above the code-255 current after disable falls | at most 1 LSB | -0.0004 | -0.0004 | -0.0007 | disable |
-| Trim code kept, ready high and no calibration through both disable pulses | 1 | 1 | 1 | 1 | disable |
-| iout during a calibration on request | at most 5 uA | 3.12 | 2.85 | 2.98 | disable |
-| Code-255 current after a calibration on request, against before it | within 1 % | 3e-5 | 2e-5 | 2e-5 | disable |
-
-`signoff run signoff/aubris.toml` ends with SIGNOFF PASS in CI (38 of 38 rows, 4 of 4 planted faults), and so does `signoff run signoff/sense_bank.toml` (DRC, LVS, extraction, the extracted DNL row and the planted layout fault). The drawn bank is DRC-clean in the kit's KLayout deck and in Magic's full rules, and LVS matches. The worst DNL rose from 0.200 LSB in the previous CI run to 0.268 LSB at tt when the pin monitor and the disable gate were added. Every sample's figures changed while the nominal DNL stayed at 0.103 LSB, which points to a new draw of the mismatch rather than a change of the bank, but no run has separated the two. The block benches, `dropout` and `top` were also run once at the crossings of the corners (slow and cold at high supply, fast and hot at low supply, and the passives against the transistors), outside CI, with the drawn bank extracted. Every run passed, and the figures are in [doc/crossings.rst](doc/crossings.rst). The last CI run (.ci/run in a clean clone with nothing beside it and an empty HOME) took 78 minutes of wall time and 468 CPU-minutes on 8 cores, far above the 30 minutes aimed at. The largest shares are the residual-offset and DNL mismatch runs (about 117 and 86 minutes of run time under load), because every transient bench simulates the extracted bank's 255 NMOS fingers, 255 units and 1774 strap resistors. On a 2-core machine this CI would take about four hours. The sign-off's own tables of the last run are left in build/signoff/NAME/spec/table.md.
-
-The rows of the output pin and the Kelvin return are new in this version. Their figures come from the clean-clone CI run of this version (`signoff run signoff/aubris.toml`, SIGNOFF OPEN with 39 of 41 rows met and the two pin rows on the pending list), bank extracted:
-
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Largest iout change during 1 V/us pin ramps, 0.7 to 5.0 V and back, code 128 / 255 (LSB) | at most 1 | 0.74 / 3.04 | 0.47 / 1.72 | 1.26 / 5.84 | pin (unmet, pending) |
-| Peak above the code's current after dips from 1.5 V to 0.7, 0.8 and 1.0 V, code 128 / 255 (LSB) | at most 1 | 1.52 / 5.62 | 1.02 / 3.30 | 2.65 / 10.95 | pin (unmet, pending) |
-| Full-scale error with 50 mOhm and 1 nH in the vss return, vref on vss_sense (%) | within 0.15 | 0.139 | 0.139 | 0.135 | kelvin |
-| Compliance, 0.7 to 5.0 V at code 255 (%) | at most 1 | 0.00006 | 0.00007 | 0.00026 | comp |
-
-The same run gives every locked row met: residual offset 0.159 / 0.148 / 0.151 mV, worst DNL 0.233 / 0.242 / 0.239 LSB, power-up 18.26 / 18.25 / 18.32 us, noise 2.27 / 1.99 / 2.51 uA rms, phase margin 77.5 / 78.3 / 76.8 deg, full-scale error 0.138 / 0.139 / 0.131 %, quiescent 195.4 uA and full scale 12.787 mA at tt (tt / ss_cold / ff_hot), and 4 of 4 planted faults caught; `signoff run signoff/sense_bank.toml` gives SIGNOFF PASS. The full-scale error rose from about 0.08 % to 0.14 % with the cascode and the Kelvin return (every corner); which of the two moved it was not separated. With vref on the board ground instead, the error at tt was -0.324 % (kelvin bench with kelvin=0, schematic bank, `signoff sim`). The 255 to 0 step now peaks 31.8 / 28.0 / 35.9 LSB for under 1 ns (26.7 / 24.2 / 28.9 before), and the 128 to 0 step 3.8 / 3.5 / 4.5 LSB. That run took 50 minutes of wall time on 8 cores (spec stage 2368 s, faults 308 s, the drawn bank's configuration 4 minutes); CPU time was not measured.
-
-The pin rows miss their limit. The cascode keeps DC changes of the pin off the bank, but fast pin edges still reach vgate through the cascode's gate and the bank's drains; the attempts so far, down to 2.05 LSB for the dip with a regulated cascode on the schematic bank, are in [doc/failures.rst](doc/failures.rst). The quiescent current rose from 114 uA to 195.4 uA at tt (CI run, `top`) with the cascode's follower bias.
+Every DC analysis is meant to converge by Newton's steps alone. `make convergence DIR=build/signoff/aubris` on that run counts 289 gmin-stepping notes and no source or transient stepping over 165 runs. Most are single notes at a transient's first operating point (cal, code0, disable, late_ref, ramp, top: 1 a run). The rest: `dnl` 129 (tt samples 2, 3 and 8 step at some codes, 21 to 28 notes each; ngspice starts each point of a DC sweep from a linear extrapolation of the two before it, and where other bits flip than at the step before, that start is far off), `unpowered` 52 (AVDD absent, 36 of them at ss_cold), `model` 40 (38 at ss_cold), `casc_loop` 12 (ss_cold) and `comp` 5. Each stepped run still converged, and the design failures note what was tried. The sign-off's own tables of the run are left in build/signoff/NAME/spec/table.md.
 
 ## Pins
 
