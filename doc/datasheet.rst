@@ -451,7 +451,7 @@ for the cases that its design reviews raised.
      - ``dnl``
    * - Worst DNL, the drawn bank's own configuration, 8 samples (LSB)
      - at most 0.8
-     -
+     - 0.243
      -
      -
      - extracted

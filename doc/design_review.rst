@@ -449,5 +449,6 @@ block, find the rows that cover it and rerun their benches.
        start of each point, which the design failures show), ``unpowered``
        52, ``model`` 40 (38 at ss_cold), ``cal`` 25 (one at a transient's
        first operating point), ``casc_loop`` 12, ``drift`` 6, ``comp`` 5 and
-       3 or fewer in the others. Zero is not reached.
+       3 or fewer in the others; the drawn bank's configuration, 128 in
+       its ``dnl`` at tt (the same samples). Zero is not reached.
 

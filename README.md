@@ -37,7 +37,7 @@ Every figure below comes from one run: the clean-clone CI run of this version on
 | Residual offset after trim, 12 samples (mV) | at most 0.6 | 0.159 | 0.158 | 0.178 | extracted | cal |
 | Residual offset, stretch (mV) | at most 0.3 | 0.231 | 0.218 | 0.241 | model | model |
 | Worst DNL over all codes at 1.5 V, 8 samples (LSB) | at most 0.8 | 0.243 | 0.249 | 0.251 | extracted | dnl |
-| Worst DNL, the drawn bank's own configuration, 8 samples (LSB) | at most 0.8 |  |  |  | extracted | dnl |
+| Worst DNL, the drawn bank's own configuration, 8 samples (LSB) | at most 0.8 | 0.243 |  |  | extracted | dnl |
 | Worst INL, stretch (LSB) | at most 1 | 0.275 | 0.275 | 0.282 | model | model |
 | Deviation from the 2.5 V current, 0.7 to 5.0 V, code 255 (%) | at most 1 | 1e-06 | 1e-06 | 9e-07 | extracted | comp |
 | Output noise, code 255, 1 kHz to 10 MHz, estimate from .noise (uA rms) | at most 15 | 2.433 | 2.060 | 2.873 | extracted | noise |
@@ -84,7 +84,7 @@ Every figure below comes from one run: the clean-clone CI run of this version on
 | Code-255 current after that power-up (%) | within 1 | 0.138 | 0.139 | 0.135 | extracted | casc_start |
 | Peak of the steps from code 0 to 1 and to 255, pin at 0.7 and 5.0 V (LSB) | at most 1 | 0.0029 | 0.034 | 0.0063 | extracted | casc_step |
 
-`signoff run signoff/aubris.toml` ends SIGNOFF OPEN in that run: 45 of 46 rows met, the one miss (`pin_dip`) on the pending list, and 4 of 4 planted faults caught. `signoff run signoff/sense_bank.toml` (DRC, LVS, extraction, the extracted DNL row and the planted layout fault) ends SIGNOFF PASS. Only SIGNOFF PASS is signed off, so the whole circuit is not signed off while `pin_dip` stays open. The drawn bank is DRC-clean in the kit's KLayout deck and in Magic's full rules, and LVS matches. The run took {WALL} of wall time on 8 cores ({CPU} CPU-minutes, user plus system), the spec stage of the whole circuit 2679 s and its faults 366 s.
+`signoff run signoff/aubris.toml` ends SIGNOFF OPEN in that run: 45 of 46 rows met, the one miss (`pin_dip`) on the pending list, and 4 of 4 planted faults caught. `signoff run signoff/sense_bank.toml` (DRC, LVS, extraction, the extracted DNL row and the planted layout fault) ends SIGNOFF PASS. Only SIGNOFF PASS is signed off, so the whole circuit is not signed off while `pin_dip` stays open. The drawn bank is DRC-clean in the kit's KLayout deck and in Magic's full rules, and LVS matches. The run took 73 minutes of wall time on 8 cores (438 CPU-minutes, user plus system), the spec stage of the whole circuit 2679 s and its faults 366 s.
 
 The Python model (bench `model`) takes its parameters from block simulations at the same corner, the bank extracted, and runs 10,000 seeded samples. It reads the drawn bank (build/gds/sense_bank.gds) and builds the same strap and contact network as `aubris/straps.py` does for the extraction, so every unit weighs in its branch as its place in the network makes it, the branches share the vss strap, and the tap switches' currents flow in the bank. The model stops with an error if the GDS is missing. Its other figures, from the same CI run:
 
@@ -100,7 +100,7 @@ The Python model (bench `model`) takes its parameters from block simulations at 
 
 The output pin's dip row is unmet and stays on the pending list. The cascode keeps DC changes of the pin off the bank (the drains move 1.92 / 1.54 / 2.36 mV over 0.7 to 5.0 V at code 255, tt / ss_cold / ff_hot), but a fast rising edge of the pin couples about 5.6 uA into the cascode's gate through its gate-drain capacitance, faster than the gate amplifier's follower can hold it, and the spike reaches the bank. Three recorded attempts on the regulated design and their analysis are in [doc/failures.rst](doc/failures.rst); the quiescent current budget (300 uA) rules out the follower current that would bring the dip under 1 LSB. The quiescent current is 195.4 uA at tt with the gate amplifier, as it was with the passive cascode's bias.
 
-Every DC analysis is meant to converge by Newton's steps alone. `make convergence DIR=build/signoff/aubris` on that run counts 289 gmin-stepping notes and no source or transient stepping over 165 runs. Most are single notes at a transient's first operating point (cal, code0, disable, late_ref, ramp, top: 1 a run). The rest: `dnl` 129 (tt samples 2, 3 and 8 step at some codes, 21 to 28 notes each; ngspice starts each point of a DC sweep from a linear extrapolation of the two before it, and where other bits flip than at the step before, that start is far off), `unpowered` 52 (AVDD absent, 36 of them at ss_cold), `model` 40 (38 at ss_cold), `casc_loop` 12 (ss_cold) and `comp` 5. Each stepped run still converged, and the design failures note what was tried. The sign-off's own tables of the run are left in build/signoff/NAME/spec/table.md.
+Every DC analysis is meant to converge by Newton's steps alone. `make convergence DIR=build/signoff/aubris` on that run counts 289 gmin-stepping notes and no source or transient stepping over 165 runs. Most are single notes at a transient's first operating point (cal, code0, disable, late_ref, ramp, top: 1 a run). The rest: `dnl` 129 (tt samples 2, 3 and 8 step at some codes, 21 to 28 notes each; ngspice starts each point of a DC sweep from a linear extrapolation of the two before it, and where other bits flip than at the step before, that start is far off), `unpowered` 52 (AVDD absent, 36 of them at ss_cold), `model` 40 (38 at ss_cold), `casc_loop` 12 (ss_cold) and `comp` 5. The drawn bank's own configuration, which runs `dnl` at tt, counts 128 gmin notes in the same samples. Each stepped run still converged, and the design failures note what was tried. The sign-off's own tables of the run are left in build/signoff/NAME/spec/table.md.
 
 ## Pins
 
