@@ -19,6 +19,9 @@ module sar_cal_tb;
     logic       compare = 1'bx;
     logic [7:0] code = 8'd128;
     logic       recal = 1'bx;
+    logic       trip = 1'bx;
+    logic       pin_low = 1'b0;
+    logic       disable_pin = 1'bx;
     logic [4:0] trim;
     logic       half;
     logic       cal;
@@ -26,6 +29,8 @@ module sar_cal_tb;
     logic       strobe;
     logic [7:0] enable;
     logic       ready;
+    logic       arm;
+    logic       fault;
 
     int  failures = 0;
     int  checks = 0;
@@ -43,13 +48,17 @@ module sar_cal_tb;
         .compare(compare),
         .code(code),
         .recal(recal),
+        .trip(trip),
+        .disable_pin(disable_pin),
         .trim(trim),
         .half(half),
         .cal(cal),
         .zero(zero),
         .strobe(strobe),
         .enable(enable),
-        .ready(ready)
+        .ready(ready),
+        .arm(arm),
+        .fault(fault)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -67,6 +76,16 @@ module sar_cal_tb;
         #20 compare = latch_decision;
     end
 
+    // Set the trip latch while armed and the pin is low, clear it while disarmed
+    always @(arm or pin_low) begin
+        if (arm === 1'b0)
+            trip <= #20 1'b0;
+        else if (arm === 1'b1 && pin_low === 1'b1)
+            trip <= #20 1'b1;
+        else if (arm !== 1'b1)
+            trip <= 1'bx;
+    end
+
     // Leave the latch unknown from reset to the first strobe, so that an early read shows up as x
     always @(negedge rst_n) compare = 1'bx;
 
@@ -79,12 +98,12 @@ module sar_cal_tb;
     endtask
 
     function automatic bit outputs_known();
-        return (^{trim, half, cal, zero, strobe, enable, ready}) !== 1'bx;
+        return (^{trim, half, cal, zero, strobe, enable, ready, arm, fault}) !== 1'bx;
     endfunction
 
     function automatic string outputs_text();
-        return $sformatf("trim=%0d half=%b cal=%b zero=%b strobe=%b enable=%0d ready=%b",
-                         trim, half, cal, zero, strobe, enable, ready);
+        return $sformatf("trim=%0d half=%b cal=%b zero=%b strobe=%b enable=%0d ready=%b arm=%b fault=%b",
+                         trim, half, cal, zero, strobe, enable, ready, arm, fault);
     endfunction
 
     function automatic bit outputs_are(input logic [4:0] trim_value, input logic half_value,
@@ -97,7 +116,7 @@ module sar_cal_tb;
     endfunction
 
     function automatic bit in_reset_state();
-        return outputs_are(5'd16, 1'b0, 1'b0, 1'b1, 1'b0, 8'd0, 1'b0);
+        return outputs_are(5'd16, 1'b0, 1'b0, 1'b1, 1'b0, 8'd0, 1'b0) && arm === 1'b0 && fault === 1'b0;
     endfunction
 
     function automatic int nearest_code(input real offset);
@@ -195,6 +214,7 @@ module sar_cal_tb;
         offset_lsb = offset;
         code = code_value;
         recal = 1'b0;
+        disable_pin = 1'b0;
         assert_reset();
 
         @(negedge clk);
