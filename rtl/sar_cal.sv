@@ -296,6 +296,7 @@ module sar_cal (
         end
     end
 
+    // Decode shut from the next state, so that zero and enable switch on the same edge as shut
     assign shut_next = protection_next == HOLD || protection_next == ARMING || protection_next == FAULT;
 
     // Step the protection
@@ -314,7 +315,8 @@ module sar_cal (
             shut       <= shut_next;
             fault      <= protection_next == FAULT;
 
-            // Keep arm high for the clock in which shut rises, because the latch holds the output off until zero and enable do
+            // Keep arm high through the clock in which shut rises, because until then only the
+            // latch holds the output off
             case (protection_next)
                 WATCH, ARMING: arm <= 1'b1;
                 HOLD, FAULT:   arm <= arm && !shut;

@@ -14,6 +14,18 @@ module sar_cal_tb;
     // Rising edges from a code change to enable, with margin
     localparam int CODE_LATENCY = 6;
 
+    // Protection timing in clocks
+    localparam int TRIPS_TO_FAULT = 4;
+    localparam int CLEAR_CLOCKS = 64;
+    localparam int HOLD_CLOCKS = 16;
+    localparam int ARM_CLOCKS = 4;
+
+    // Rising edges from the latch setting to the shut, two through the synchroniser and one in the state machine
+    localparam int TRIP_LATENCY = 3;
+
+    // 100 us
+    localparam int FAULT_LIMIT_CLOCKS = 200;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
     logic       compare = 1'bx;
@@ -41,6 +53,20 @@ module sar_cal_tb;
     logic [7:0] allowed_first;
     logic [7:0] allowed_second;
     int         mixed_samples = 0;
+
+    bit  headroom_short = 0;
+    real on_time = 0.0;
+    int  clocks = 0;
+    int  latch_sets = 0;
+    int  trip_clock = 0;
+    int  fault_clock = 0;
+    int  turn_ons = 0;
+    bit  shown = 0;
+    int  arm_high_clocks = 0;
+    bit  shown_before;
+    bit  arm_before;
+    bit  shut_before;
+    bit  trip_sync_before;
 
     sar_cal dut (
         .clk(clk),
@@ -96,6 +122,65 @@ module sar_cal_tb;
             $display("  FAIL at %.3f us: %s", $realtime / 1000.0, what);
         end
     endtask
+
+    function automatic bit output_shown();
+        return zero === 1'b0 && (|enable) === 1'b1;
+    endfunction
+
+    // Count clocks, latch sets and turn-ons of the code path
+    always @(posedge clk) clocks++;
+
+    always @(trip) begin
+        if (trip === 1'b1) begin
+            latch_sets++;
+            trip_clock = clocks;
+        end
+    end
+
+    always @(posedge fault) fault_clock = clocks;
+
+    always @(zero or enable) begin
+        if (output_shown() && !shown)
+            turn_ons++;
+        shown = output_shown();
+    end
+
+    // Sag the pin after 1 us of output current when the headroom is short, and recover it when the current stops
+    initial forever begin
+        wait (headroom_short);
+        #10;
+        if (output_shown() && trip !== 1'b1 && disable_pin !== 1'b1) begin
+            on_time += 10.0;
+            if (on_time > 1000.0)
+                pin_low = 1'b1;
+        end else begin
+            on_time = 0.0;
+            pin_low = 1'b0;
+        end
+    end
+
+    // Check the order of shut and arm on every clock
+    always @(posedge clk) begin
+        shown_before = output_shown();
+        arm_before = arm === 1'b1;
+        shut_before = dut.shut === 1'b1;
+        trip_sync_before = dut.trip_sync === 1'b1;
+        arm_high_clocks = arm_before ? arm_high_clocks + 1 : 0;
+        #1;
+
+        if (fault === 1'b1)
+            check(enable === 8'd0, {"output enabled during a fault: ", outputs_text()});
+
+        // Disarm only after the code path already shows code 0, because the latch is what holds the output off
+        if (arm_before && arm === 1'b0 && dut.shut === 1'b1)
+            check(!shown_before, {"arm fell on the clock that shut the output: ", outputs_text()});
+
+        // Restart only after 3 armed clocks and with no trip pending
+        if (shut_before && dut.shut === 1'b0 && arm === 1'b1)
+            check(arm_high_clocks >= 3 && !trip_sync_before,
+                  $sformatf("restart after %0d armed clocks, trip_sync %b", arm_high_clocks,
+                            trip_sync_before));
+    end
 
     function automatic bit outputs_known();
         return (^{trim, half, cal, zero, strobe, enable, ready, arm, fault}) !== 1'bx;
@@ -291,6 +376,315 @@ module sar_cal_tb;
               $sformatf("code %0d in run: %s", code_value, outputs_text()));
     endtask
 
+    // Wait until the output shows the code with the latch armed
+    task automatic await_watch(input logic [7:0] code_value);
+        repeat (CODE_LATENCY) @(negedge clk);
+        check(arm === 1'b1 && fault === 1'b0 && zero === (code_value == 8'd0) && enable === code_value,
+              {"output not on and armed: ", outputs_text()});
+    endtask
+
+    // Wait at most the given clocks for fault to reach the given level
+    task automatic await_fault(input logic level, input int limit);
+        for (int n = 0; n < limit; n++) begin
+            @(posedge clk);
+            #1;
+            if (fault === level)
+                break;
+        end
+    endtask
+
+    // Drop the pin for a while and return the clocks from the latch setting to the code's return
+    task automatic dropout(input real length, input logic [7:0] code_value, output int back);
+        int  sets;
+        bit  went_off;
+
+        sets = latch_sets;
+        @(negedge clk);
+        #100 pin_low = 1'b1;
+        fork
+            #(length) pin_low = 1'b0;
+        join_none
+        wait (trip === 1'b1);
+
+        back = -1;
+        went_off = 0;
+        for (int n = 1; n <= 2 * (HOLD_CLOCKS + ARM_CLOCKS); n++) begin
+            @(posedge clk);
+            #1;
+            if (zero === 1'b1 && enable === 8'd0)
+                went_off = 1;
+            if (went_off && zero === 1'b0 && enable === code_value) begin
+                back = clocks - trip_clock;
+                break;
+            end
+        end
+        wait fork;
+
+        check(went_off, "the trip did not shut the output");
+        check(back > 0 && back <= TRIP_LATENCY + HOLD_CLOCKS + ARM_CLOCKS + 1,
+              $sformatf("output back %0d clocks after the trip", back));
+        check(latch_sets - sets == 1, $sformatf("%0d trips for one dropout", latch_sets - sets));
+        check(fault === 1'b0 && arm === 1'b1, {"after a dropout: ", outputs_text()});
+    endtask
+
+    // Hold the pin low, as with an open laser, and return the clocks from the first trip to the fault
+    task automatic open_laser(output int delay);
+        int ons;
+
+        @(negedge clk);
+        #100 pin_low = 1'b1;
+        wait (trip === 1'b1);
+        ons = turn_ons;
+        delay = clocks;
+        await_fault(1'b1, FAULT_LIMIT_CLOCKS);
+        delay = fault_clock - delay;
+        check(fault === 1'b1, "no fault within 100 us of the first trip with the pin held low");
+        check(turn_ons == ons, $sformatf("output restarted %0d times with the pin held low",
+                                         turn_ons - ons));
+    endtask
+
+    // Hold disable high for the given time, checking that a fault is kept meanwhile
+    task automatic pulse_disable(input real length);
+        bit held;
+
+        held = fault === 1'b1;
+        @(negedge clk);
+        #77 disable_pin = 1'b1;
+        fork
+            #(length) disable_pin = 1'b0;
+        join_none
+        repeat (int'(length / PERIOD) - 1) begin
+            @(negedge clk);
+            if (held)
+                check(fault === 1'b1 && zero === 1'b1 && enable === 8'd0 && arm === 1'b0,
+                      {"fault not held while disable is high: ", outputs_text()});
+        end
+        wait fork;
+    endtask
+
+    task automatic dropout_case();
+        int result;
+        int back;
+        int cleared;
+
+        $display("5 us dropout at code 255");
+        calibrate(4.1, 8'd255, result);
+        await_watch(8'd255);
+        dropout(5000.0, 8'd255, back);
+        check(dut.trips === 3'd1, $sformatf("trip count %0d after one dropout", dut.trips));
+        $display("  one trip, output back %0d clocks after the latch set", back);
+
+        cleared = 0;
+        while (dut.trips !== 3'd0 && cleared < 2 * CLEAR_CLOCKS) begin
+            @(posedge clk);
+            #1;
+            cleared++;
+        end
+        check(cleared == CLEAR_CLOCKS, $sformatf("trip count cleared %0d clocks after the restart",
+                                                 cleared));
+        $display("  trip count cleared %0d clocks after the restart", cleared);
+
+        for (int n = 0; n < TRIPS_TO_FAULT; n++) begin
+            repeat (CLEAR_CLOCKS + 4) @(negedge clk);
+            dropout(5000.0, 8'd255, back);
+        end
+        repeat (CLEAR_CLOCKS + 4) @(negedge clk);
+        check(fault === 1'b0 && zero === 1'b0 && enable === 8'd255,
+              {"spaced dropouts raised a fault: ", outputs_text()});
+        $display("  %0d more dropouts %0d clocks apart, no fault", TRIPS_TO_FAULT, CLEAR_CLOCKS + 4);
+    endtask
+
+    task automatic open_laser_case();
+        int result;
+        int delay;
+        int sets;
+        int seed;
+
+        $display("open laser at code 200");
+        calibrate(-6.8, 8'd200, result);
+        await_watch(8'd200);
+        sets = latch_sets;
+        open_laser(delay);
+        check(latch_sets - sets == TRIPS_TO_FAULT,
+              $sformatf("%0d trips before the fault", latch_sets - sets));
+        $display("  fault %0d clocks after the first trip, after %0d trips, no restart",
+                 delay, latch_sets - sets);
+
+        // Move the pin at random during the fault
+        seed = 11;
+        for (int n = 0; n < FAULT_LIMIT_CLOCKS + 20; n++) begin
+            @(negedge clk);
+            check(fault === 1'b1 && zero === 1'b1 && enable === 8'd0 && arm === 1'b0 && ready === 1'b1,
+                  {"fault not held: ", outputs_text()});
+            #($random(seed) & 255) pin_low = $random(seed);
+        end
+        pin_low = 1'b0;
+        $display("  output held off for %0d clocks of fault while the pin moved", FAULT_LIMIT_CLOCKS + 20);
+    endtask
+
+    task automatic headroom_case();
+        int result;
+        int ons;
+        int sets;
+        int first;
+        int restarts;
+
+        $display("short headroom at code 255");
+        calibrate(0.3, 8'd255, result);
+        await_watch(8'd255);
+        sets = latch_sets;
+        headroom_short = 1;
+        wait (trip === 1'b1);
+        first = clocks;
+        ons = turn_ons;
+        restarts = 0;
+        for (int n = 0; n < 2 * FAULT_LIMIT_CLOCKS && fault !== 1'b1; n++) begin
+            @(posedge clk);
+            #1;
+            if (turn_ons - ons > restarts) begin
+                restarts = turn_ons - ons;
+                $display("  restart %0d, %0d clocks after the first trip", restarts, clocks - first);
+            end
+        end
+        headroom_short = 0;
+        #20 pin_low = 1'b0;
+
+        check(fault === 1'b1, "no fault with short headroom");
+        check(restarts == TRIPS_TO_FAULT - 1, $sformatf("%0d restarts before the fault", restarts));
+        check(latch_sets - sets == TRIPS_TO_FAULT, $sformatf("%0d trips before the fault", latch_sets - sets));
+        $display("  fault %0d clocks after the first trip, after %0d restarts", fault_clock - first, restarts);
+
+        repeat (FAULT_LIMIT_CLOCKS) @(negedge clk);
+        check(fault === 1'b1 && turn_ons - ons == restarts, {"fault not kept: ", outputs_text()});
+    endtask
+
+    task automatic reset_protocol_case();
+        int result;
+        int delay;
+        int released;
+
+        $display("reset protocol");
+        calibrate(2.6, 8'd180, result);
+        await_watch(8'd180);
+        open_laser(delay);
+
+        // Clear the fault with the pin back in compliance
+        pin_low = 1'b0;
+        pulse_disable(10000.0);
+        released = clocks;
+        await_fault(1'b0, 10);
+        check(fault === 1'b0, "10 us disable pulse did not clear the fault");
+        $display("  10 us disable cleared the fault %0d clocks after release", clocks - released);
+        for (int n = 0; n < 10 && !(output_shown() && arm === 1'b1); n++) begin
+            @(posedge clk);
+            #1;
+        end
+        check(enable === 8'd180 && zero === 1'b0 && arm === 1'b1,
+              {"output not back after the fault cleared: ", outputs_text()});
+        $display("  code back %0d clocks after release", clocks - released);
+        repeat (FAULT_LIMIT_CLOCKS) @(negedge clk);
+        check(fault === 1'b0 && enable === 8'd180 && dut.trips === 3'd0,
+              {"output not kept after the fault cleared: ", outputs_text()});
+
+        // Fault again, then clear it with the pin still out
+        open_laser(delay);
+        pulse_disable(10000.0);
+        released = clocks;
+        await_fault(1'b0, 10);
+        check(fault === 1'b0, "10 us disable pulse did not clear the fault with the pin out");
+        $display("  with the pin out, fault cleared %0d clocks after release", clocks - released);
+        await_fault(1'b1, FAULT_LIMIT_CLOCKS);
+        check(fault === 1'b1, "fault did not return within 100 us with the pin out");
+        $display("  and rose again %0d clocks after release", fault_clock - released);
+
+        // Keep the fault through short pulses
+        pin_low = 1'b0;
+        pulse_disable(5000.0);
+        repeat (3 * HOLD_CLOCKS) begin
+            @(negedge clk);
+            check(fault === 1'b1 && zero === 1'b1 && enable === 8'd0,
+                  {"5 us disable pulse cleared the fault: ", outputs_text()});
+        end
+        pulse_disable(7000.0);
+        repeat (3 * HOLD_CLOCKS) begin
+            @(negedge clk);
+            check(fault === 1'b1 && zero === 1'b1 && enable === 8'd0,
+                  {"7 us disable pulse cleared the fault: ", outputs_text()});
+        end
+        $display("  5 us and 7 us disable pulses kept the fault");
+
+        // Power cycle
+        calibrate(2.6, 8'd180, result);
+        await_watch(8'd180);
+        $display("  power cycle cleared the fault");
+    endtask
+
+    task automatic no_fault_case();
+        int result;
+        int delay;
+        int sets;
+
+        $display("no fault at code 0 with the pin low");
+        calibrate(1.7, 8'd0, result);
+        sets = latch_sets;
+        pin_low = 1'b1;
+        repeat (FAULT_LIMIT_CLOCKS + 20) begin
+            @(negedge clk);
+            check(fault === 1'b0 && arm === 1'b0 && trip === 1'b0 && zero === 1'b1 && enable === 8'd0,
+                  {"code 0 with the pin low: ", outputs_text()});
+        end
+        pin_low = 1'b0;
+
+        $display("no fault with disable high and the pin low");
+        code = 8'd200;
+        await_watch(8'd200);
+        @(negedge clk);
+        #77 disable_pin = 1'b1;
+        repeat (TRIP_LATENCY + 1) @(negedge clk);
+        pin_low = 1'b1;
+        repeat (FAULT_LIMIT_CLOCKS + 20) begin
+            @(negedge clk);
+            check(fault === 1'b0 && arm === 1'b0 && trip === 1'b0,
+                  {"disable with the pin low: ", outputs_text()});
+        end
+        pin_low = 1'b0;
+        @(negedge clk);
+        #77 disable_pin = 1'b0;
+        await_watch(8'd200);
+
+        $display("no fault during a calibration with the pin low");
+        fork
+            recalibrate(-4.4, 3, result);
+            begin
+                @(negedge ready);
+                @(negedge clk);
+                pin_low = 1'b1;
+                @(posedge ready);
+                pin_low = 1'b0;
+            end
+        join
+        await_watch(8'd200);
+        check(latch_sets == sets && dut.trips === 3'd0,
+              $sformatf("%0d trips at code 0, with disable or in calibration", latch_sets - sets));
+
+        $display("recal during a fault");
+        open_laser(delay);
+        @(negedge clk);
+        #113 recal = 1'b1;
+        repeat (3) @(negedge clk);
+        check(ready === 1'b0, {"recal not taken during a fault: ", outputs_text()});
+        repeat (RUN_CLOCK + 40) begin
+            @(negedge clk);
+            check(fault === 1'b1 && enable === 8'd0 && arm === 1'b0,
+                  {"fault not kept through recal: ", outputs_text()});
+        end
+        recal = 1'b0;
+        check(ready === 1'b1 && zero === 1'b1 && trim === 5'(nearest_code(-4.4)),
+              {"recal during a fault: ", outputs_text()});
+        $display("  calibrated to trim %0d with the fault and the output kept off", trim);
+        pin_low = 1'b0;
+    endtask
+
     initial begin
         int result;
         int seed;
@@ -432,6 +826,13 @@ module sar_cal_tb;
         #1;
         check(outputs_known() && in_reset_state(), {"reset during the search: ", outputs_text()});
         calibrate(-9.45, 8'd128, result);
+
+        // Protection against a pin out of compliance
+        dropout_case();
+        open_laser_case();
+        headroom_case();
+        reset_protocol_case();
+        no_fault_case();
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
