@@ -58,7 +58,6 @@ module sar_cal_tb;
     real on_time = 0.0;
     int  clocks = 0;
     int  latch_sets = 0;
-    int  trip_clock = 0;
     int  fault_clock = 0;
     int  turn_ons = 0;
     bit  shown = 0;
@@ -131,10 +130,8 @@ module sar_cal_tb;
     always @(posedge clk) clocks++;
 
     always @(trip) begin
-        if (trip === 1'b1) begin
+        if (trip === 1'b1)
             latch_sets++;
-            trip_clock = clocks;
-        end
     end
 
     always @(posedge fault) fault_clock = clocks;
@@ -395,8 +392,9 @@ module sar_cal_tb;
 
     // Drop the pin for a while and return the clocks from the latch setting to the code's return
     task automatic dropout(input real length, input logic [7:0] code_value, output int back);
-        int  sets;
-        bit  went_off;
+        int sets;
+        int start;
+        bit went_off;
 
         sets = latch_sets;
         @(negedge clk);
@@ -405,6 +403,7 @@ module sar_cal_tb;
             #(length) pin_low = 1'b0;
         join_none
         wait (trip === 1'b1);
+        start = clocks;
 
         back = -1;
         went_off = 0;
@@ -414,7 +413,7 @@ module sar_cal_tb;
             if (zero === 1'b1 && enable === 8'd0)
                 went_off = 1;
             if (went_off && zero === 1'b0 && enable === code_value) begin
-                back = clocks - trip_clock;
+                back = clocks - start;
                 break;
             end
         end
