@@ -215,6 +215,14 @@ def crossings(time, signal, level, rising=True):
     return found
 
 
+def rises(time, signal, level, start, end):
+    """Number of upward crossings of the level between two times, both inside the run."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:.3g} to {end:.3g} s is outside the run ({time[0]:.3g} to {time[-1]:.3g} s)")
+    return sum(1 for when in crossings(time, signal, level) if start < when <= end)
+
+
 def ramp_window(time, drive, low, high, tolerance=1e-3):
     """Start and end of the drive's first ramp from low up to high and back down to low."""
     time, drive = np.asarray(time, dtype=float), np.asarray(drive, dtype=float)

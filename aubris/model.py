@@ -470,11 +470,13 @@ Rzero zero_source zero 200
 Vstrobe strobe_source 0 0
 Rstrobe strobe_source strobe 200
 Rdisable disable 0 200
+Rarm arm 0 200
 Ccompare compare 0 5f
 Creset rst_n 0 5f
+Ctrip trip 0 5f
 
 Xcore avdd dvdd 0 iout vref vref_por ibias vss_sense {trims} half cal zero strobe
-+ {enables} compare rst_n vgate vsense disable aubris_core
++ {enables} compare rst_n vgate vsense disable arm trip aubris_core
 
 {CONTROL}save v(vgate) v(xcore.vcompare)
 tran 5n {end:g}

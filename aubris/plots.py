@@ -233,6 +233,47 @@ def plot_zout(curves, path):
     return save(figure, path)
 
 
+# Laser fault
+
+def read_fault(where):
+    names = ["supply", "pin_voltage", "sink", "fault", "disable"]
+    columns = measure.read_table(where / "headroom.txt", ["time", *names])
+    time = columns["time"][0]
+    if len(time) < 2 or not np.all(np.diff(time) >= 0):
+        raise measure.MeasureError(f"{where / 'headroom.txt'}: the time does not rise")
+    return {"time": time, **{name: measure.single(columns, name) for name in names}}
+
+
+def plot_fault(record, path):
+    time = 1e6 * record["time"]
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.6), gridspec_kw={"height_ratios": [1.2, 1.4, 0.8]})
+
+    # Draw the laser's supply and the pin
+    axes[0].plot(time, record["supply"], label="laser supply")
+    axes[0].plot(time, record["pin_voltage"], label="iout pin")
+    axes[0].axhline(0.7, color="0.5", linestyle=":", linewidth=0.8)
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="lower left", fontsize=8)
+
+    # Draw iout
+    axes[1].plot(time, 1e3 * record["sink"], color="C2")
+    axes[1].set_ylabel("iout (mA)")
+    axes[1].set_ylim(-0.8, 15)
+
+    # Draw fault and disable
+    axes[2].plot(time, record["fault"], color="C3", label="fault")
+    axes[2].plot(time, record["disable"], color="C4", linestyle="--", label="disable")
+    axes[2].set_ylabel("V")
+    axes[2].legend(loc="upper left", fontsize=8)
+    axes[2].set_xlabel("time (us)")
+    axes[2].set_xlim(time[0], time[-1])
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.align_ylabels(axes)
+    figure.tight_layout()
+    return save(figure, path)
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m aubris.plots", description="Draw the datasheet's curves from `signoff sim` output folders.")
     parser.add_argument("--top", default="build/sim/top_tt", help="run of top at tt")
@@ -241,6 +282,7 @@ def arguments(argv):
     parser.add_argument("--comp", default="build/sim/comp_{corner}", help="runs of comp, {corner} standing for each corner")
     parser.add_argument("--noise", default="build/sim/noise_tt", help="run of noise at tt")
     parser.add_argument("--zout", default="build/sim/zout_tt", help="run of zout at tt")
+    parser.add_argument("--headroom", default="build/sim/headroom_tt", help="run of headroom at tt")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     return parser.parse_args(argv)
 
@@ -257,12 +299,14 @@ def main(argv=None):
         curves = {corner: read_compliance(bench_folder(options.comp.format(corner=corner), "comp", corner)) for corner in COMP_CORNERS}
         noise = read_noise(bench_folder(options.noise, "noise", "tt"))
         impedance = read_zout(bench_folder(options.zout, "zout", "tt"))
+        fault = read_fault(bench_folder(options.headroom, "headroom", "tt"))
 
         plot_power_up(power_up, out / "power_up.png")
         plot_linearity(samples, nominal, out / "dnl_inl.png")
         plot_compliance(curves, out / "compliance.png")
         plot_noise(*noise, out / "noise.png")
         plot_zout(impedance, out / "zout.png")
+        plot_fault(fault, out / "fault.png")
     except measure.MeasureError as error:
         sys.stderr.write(f"aubris.plots: {error}\n")
         return 1

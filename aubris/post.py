@@ -763,6 +763,110 @@ def sag(where):
     show("fall_under_lsb", measure.peak_above(time, -sink, -code_current, start, end) / LSB)
 
 
+def headroom(where):
+    names = ["ready", "fault", "sink", "pin_voltage", "supply", "disable", "trip", "arm", "gate"]
+    table = measure.read_table(where / "headroom.txt", ["time", *names])
+    time = table["time"][0]
+    ready, fault, sink, pin_voltage, supply, request, trip = (measure.single(table, name) for name in names[:7])
+    high = 0.5 * corner_value("DVDD")
+    end = float(time[-1])
+
+    # Read the events from the laser's supply and the disable source
+    full = float(supply[0])
+    dropout = measure.first_crossing(time, supply, full - 0.1, rising=False)
+    back = measure.first_crossing(time, supply, full - 0.1, after=dropout)
+    sag = measure.first_crossing(time, supply, full - 0.01, rising=False, after=back)
+    restored = measure.first_crossing(time, supply, full - 0.01, after=sag)
+    pulses = measure.pulses(time, request, high)
+    if len(pulses) != 1 or not restored < pulses[0][0]:
+        raise measure.MeasureError("the run does not hold one disable pulse after the supply is back")
+    rise, fall = pulses[0]
+    ready_at = measure.first_crossing(time, ready, high)
+    if not ready_at < dropout - 1e-6:
+        raise measure.MeasureError("the calibration is not over before the dropout")
+
+    # Take the code's current before the dropout
+    code_current = measure.mean_between(time, sink, dropout - 1e-6, dropout - 0.1e-6)
+    show("i_code_ma", 1e3 * code_current)
+
+    # Check the dropout's return, with no fault up to the sag
+    peak, settle, done = measure.recovery(time, sink, code_current, back, back, sag)
+    quiet = max(measure.window(time, fault, dropout, sag)) < high
+    show("dropout_return_us", 1e6 * settle)
+    show("dropout_peak_lsb", peak / LSB)
+    show("dropout_kept", float(done and quiet))
+
+    # Time the fault and count the restarts from the pin's first fall out of compliance
+    out = measure.first_crossing(time, pin_voltage, 0.7, rising=False, after=sag)
+    raised = measure.first_crossing(time, fault, high, after=sag)
+    if not raised < rise:
+        raise measure.MeasureError("the fault did not rise before the disable pulse")
+    show("fault_us", 1e6 * (raised - out))
+    show("trips", measure.rises(time, trip, high, out, raised))
+    show("restarts", measure.rises(time, sink, 0.1 * code_current, out, raised))
+
+    # Hold the output off while latched, before and after the supply comes back
+    # The microsecond after each edge of the supply is left out, because the
+    # laser then charges the pin's capacitance.
+    returning = measure.first_crossing(time, supply, float(min(supply[time > sag])) + 0.01, after=sag)
+    latched = [measure.window(time, sink, raised + 1e-6, returning), measure.window(time, sink, restored + 1e-6, rise)]
+    show("off_ua", 1e6 * max(max(abs(part)) for part in latched))
+    show("edge_ua", 1e6 * max(abs(measure.window(time, sink, returning, restored + 1e-6))))
+
+    # Reset by disable, then the current's return
+    cleared = max(measure.window(time, fault, fall + 2e-6, end)) < high
+    peak, settle, done = measure.recovery(time, sink, code_current, fall, fall, end)
+    if not done:
+        raise measure.MeasureError(f"iout did not settle within 1 % in the {1e6 * (end - fall):.3g} us after disable fell")
+    show("reset_cleared", float(cleared))
+    show("reset_return_us", 1e6 * settle)
+    show("reset_overshoot_lsb", peak / LSB)
+
+
+def open_laser(where):
+    names = ["ready", "fault", "sink", "pin_voltage", "code", "disable", "closed", "trip", "arm", "gate"]
+    table = measure.read_table(where / "open.txt", ["time", *names])
+    time = table["time"][0]
+    ready, fault, sink, pin_voltage, code, request, closed = (measure.single(table, name) for name in names[:7])
+    high = 0.5 * corner_value("DVDD")
+    end = float(time[-1])
+
+    # Read the code step and the two disable pulses
+    step = measure.first_crossing(time, code, high)
+    pulses = measure.pulses(time, request, high)
+    if len(pulses) != 2 or not pulses[0][1] < step < pulses[1][0]:
+        raise measure.MeasureError("the run does not hold a disable pulse before the code step and one after")
+    (short_rise, _), (rise, fall) = pulses
+    ready_at = measure.first_crossing(time, ready, high)
+
+    # Check calibration, code 0 and a disable pulse with the pin out of compliance
+    quiet = ready_at < short_rise and max(measure.window(time, fault, time[0], step)) < high
+    show("ready_us", 1e6 * ready_at)
+    show("quiet", float(quiet))
+
+    # Time the fault from the code step, and again from the reset
+    raised = measure.first_crossing(time, fault, high, after=step)
+    if not raised < rise:
+        raise measure.MeasureError("the fault did not rise before the disable pulse")
+    cleared = measure.first_crossing(time, fault, high, rising=False, after=raised)
+    if not cleared > fall:
+        raise measure.MeasureError("the fault fell before disable was released")
+    again = measure.first_crossing(time, fault, high, after=cleared)
+    show("fault_us", 1e6 * (raised - step))
+    show("cleared_us", 1e6 * (cleared - fall))
+    show("again_us", 1e6 * (again - fall))
+
+    # Hold the output off while latched, also once the laser's contact closes
+    # The microsecond after the contact closes is left out, because the laser
+    # then charges the pin's capacitance.
+    contact = measure.first_crossing(time, closed, 0.5, after=again)
+    latched = [measure.window(time, sink, raised + 1e-6, rise), measure.window(time, sink, again + 1e-6, contact),
+               measure.window(time, sink, contact + 1e-6, end)]
+    show("off_ua", 1e6 * max(max(abs(part)) for part in latched))
+    show("edge_ma", 1e3 * max(abs(measure.window(time, sink, contact, contact + 1e-6))))
+    show("pin_end_v", float(pin_voltage[-1]))
+
+
 def kelvin(where):
     names = ["ready", "sink", "replica", "code", "ground", "pin_voltage", "sense"]
     table = measure.read_table(where / "kelvin.txt", ["time", *names])
@@ -919,7 +1023,7 @@ FIGURES = {"dnl": dnl, "comp": comp, "top": top, "cal": cal, "noise": noise, "no
            "order": order, "code0": code0, "drift": drift,
            "latch_cal": latch_cal, "ramp": ramp, "late_ref": late_ref, "dropout": dropout, "disable": disable,
            "pin": pin, "sag": sag, "kelvin": kelvin, "unpowered": unpowered, "zout": zout, "casc_loop": casc_loop,
-           "casc_start": casc_start, "casc_step": casc_step}
+           "casc_start": casc_start, "casc_step": casc_step, "headroom": headroom, "open_laser": open_laser}
 
 
 def main(argv=None):

@@ -56,6 +56,8 @@ Rcal cal_source cal 200
 Rzero zero_source zero 200
 Rstrobe strobe_source strobe 200
 Rdisable disable_source disable 200
+* The trip latch stays clear, so the monitor acts only while the pin is low.
+Rarm arm 0 200
 Renable7 enable7_source enable7 200
 Renable6 enable6_source enable6 200
 Renable5 enable5_source enable5 200
@@ -68,6 +70,7 @@ Renable0 enable0_source enable0 200
 * Logic inputs that the core drives
 Ccompare compare 0 5f
 Creset rst_n 0 5f
+Ctrip trip 0 5f
 
 * Starting point of the operating point
 * The bank's drains start at the cascode amplifier's reference (5/12 of
@@ -90,4 +93,4 @@ Creset rst_n 0 5f
 Xcore avdd dvdd 0 iout vref vref_por ibias vss_sense
 + trim4 trim3 trim2 trim1 trim0 half cal zero strobe
 + enable7 enable6 enable5 enable4 enable3 enable2 enable1 enable0
-+ compare rst_n vgate vsense disable aubris_core
++ compare rst_n vgate vsense disable arm trip aubris_core

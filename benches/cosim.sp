@@ -41,10 +41,15 @@ Bcompare compare_source 0 V = {dvdd} * 0.5 * (1 + tanh(20 * (offset_lsb + 15.5
 + - 2 * level(v(trim1)) - level(v(trim0)) + 0.5 * level(v(half)))))
 Rcompare compare_source compare 1k
 
+* No calibration request, trip or disable
+Rrecal recal 0 1k
+Rtrip trip 0 1k
+Rdisable disable 0 1k
+
 * Device under test
-Xdut dvdd 0 clk rst_n compare code7 code6 code5 code4 code3 code2 code1 code0
+Xdut dvdd 0 clk rst_n compare code7 code6 code5 code4 code3 code2 code1 code0 recal trip disable
 + trim4 trim3 trim2 trim1 trim0 half cal zero strobe
-+ enable7 enable6 enable5 enable4 enable3 enable2 enable1 enable0 ready sar_logic
++ enable7 enable6 enable5 enable4 enable3 enable2 enable1 enable0 ready arm fault sar_logic
 
 * Level shifter input loads
 Ctrim4 trim4 0 20f
@@ -65,6 +70,8 @@ Cenable2 enable2 0 20f
 Cenable1 enable1 0 20f
 Cenable0 enable0 0 20f
 Cready ready 0 20f
+Carm arm 0 20f
+Cfault fault 0 20f
 
 .control
 set num_threads=1

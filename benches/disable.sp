@@ -59,11 +59,12 @@ Rdisable disable_source disable 200
 Vrecal recal_source 0 pwl(0 0 62.1u 0 62.105u {dvdd} 63.6u {dvdd} 63.605u 0)
 Rrecal recal_source recal 200
 
-* Load on ready
+* Loads on ready and fault
 Cready ready 0 20f
+Cfault fault 0 20f
 
 * Device under test
-Xdut avdd dvdd 0 iout vref vref_por ibias vss_sense clk code7 code6 code5 code4 code3 code2 code1 code0 ready disable recal aubris
+Xdut avdd dvdd 0 iout vref vref_por ibias vss_sense clk code7 code6 code5 code4 code3 code2 code1 code0 ready disable recal fault aubris
 
 .control
 set num_threads=1

@@ -48,15 +48,16 @@ Rcode2 dvdd code2 200
 Rcode1 dvdd code1 200
 Rcode0 dvdd code0 200
 
-* Load on ready
+* Loads on ready and fault
 Cready ready 0 20f
+Cfault fault 0 20f
 
 * Disable and calibration request, held low
 Rdisable disable 0 200
 Rrecal recal 0 200
 
 * Device under test
-Xdut avdd dvdd 0 iout vref vref_por ibias vss_sense clk code7 code6 code5 code4 code3 code2 code1 code0 ready disable recal aubris
+Xdut avdd dvdd 0 iout vref vref_por ibias vss_sense clk code7 code6 code5 code4 code3 code2 code1 code0 ready disable recal fault aubris
 
 .control
 set num_threads=1

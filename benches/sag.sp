@@ -44,6 +44,8 @@ Rcal low_source cal 200
 Rzero low_source zero 200
 Rstrobe low_source strobe 200
 Rdisable low_source disable 200
+* The trip latch stays clear, so the monitor acts only while the pin is low.
+Rarm low_source arm 200
 Renable7 high_source enable7 200
 Renable6 high_source enable6 200
 Renable5 high_source enable5 200
@@ -56,6 +58,7 @@ Renable0 high_source enable0 200
 * Logic inputs that the core drives
 Ccompare compare 0 5f
 Creset rst_n 0 5f
+Ctrip trip 0 5f
 
 * Starting point of the operating point
 * The drains start at the cascode amplifier's reference, vcasc a cascode's Vgs
@@ -69,7 +72,7 @@ Creset rst_n 0 5f
 Xcore avdd dvdd 0 iout vref vref_por ibias vss_sense
 + trim4 trim3 trim2 trim1 trim0 half cal zero strobe
 + enable7 enable6 enable5 enable4 enable3 enable2 enable1 enable0
-+ compare rst_n vgate vsense disable aubris_core
++ compare rst_n vgate vsense disable arm trip aubris_core
 
 * Control
 .control

@@ -58,15 +58,16 @@ Rcode1 code1_source code1 200
 Vcode0 code0_source 0 pwl(0 {0*dvdd} 52u {0*dvdd} 52.005u {1*dvdd} 58u {1*dvdd} 58.005u {0*dvdd} 64u {0*dvdd} 64.005u {1*dvdd} 70u {1*dvdd} 70.005u {0*dvdd})
 Rcode0 code0_source code0 200
 
-* Load on ready
+* Loads on ready and fault
 Cready ready 0 20f
+Cfault fault 0 20f
 
 * Disable and calibration request, held low
 Rdisable disable 0 200
 Rrecal recal 0 200
 
 * Device under test
-Xdut avdd dvdd 0 iout vref vref_por ibias vss_sense clk code7 code6 code5 code4 code3 code2 code1 code0 ready disable recal aubris
+Xdut avdd dvdd 0 iout vref vref_por ibias vss_sense clk code7 code6 code5 code4 code3 code2 code1 code0 ready disable recal fault aubris
 
 .control
 set num_threads=1

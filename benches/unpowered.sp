@@ -48,16 +48,18 @@ Rcal cal 0 200
 Rzero zero 0 200
 Rstrobe strobe 0 200
 Rdisable disable 0 200
+Rarm arm 0 200
 
 * Logic inputs that the core drives
 Ccompare compare 0 5f
 Creset rst_n 0 5f
+Ctrip trip 0 5f
 
 * Device under test
 Xcore avdd dvdd 0 iout vref vref_por ibias vss_sense
 + trim4 trim3 trim2 trim1 trim0 half cal zero strobe
 + enable7 enable6 enable5 enable4 enable3 enable2 enable1 enable0
-+ compare rst_n vgate vsense disable aubris_core
++ compare rst_n vgate vsense disable arm trip aubris_core
 
 .control
 set num_threads=1

@@ -84,6 +84,12 @@ Pins
      - DVDD
      - a rising edge, high for at least two clocks, reruns the calibration
        with ``iout`` off and ``ready`` low
+   * - ``fault``
+     - output
+     - DVDD
+     - latched laser fault, high within 100 us once the pin stays out of
+       compliance at a nonzero code, with ``iout`` held off; ``disable`` held
+       high for 10 us and released resets it
 
 Key parameters
 --------------
@@ -386,14 +392,17 @@ through the logic. The calibration switches clamp ``vgate`` and discharge Cc
 as at code 0, so the current falls within tens of nanoseconds and comes back
 from zero, without overshoot, when ``disable`` falls. ``recal`` reruns the
 search of the power-up (18 us at 2 MHz) with ``iout`` off and ``ready`` low.
-``pin_monitor`` holds the same clamp while the pin is below half of
-``vref_por`` (0.6 V), so a dip of the laser's supply ends with a clean return
-from zero instead of a current peak. A dip that stays between 0.6 V and 0.7 V
-is not caught and overshoots on its return (15.9 LSB at code 255 for 0.65 V,
-tt, bench ``dropout``, extracted bank, a run outside the sign-off of the circuit
-before the output cascode). The monitor draws 2 uA from
-``vref_por`` and about 4 uA from AVDD. ``output_control.rst`` describes all
-three, and their rows are among the project's own rows in the Results table below.
+``pin_monitor`` turns the output off the moment the pin falls below half of
+``vref_por`` (0.6 V) and latches that trip, so that the laser's own drop cannot
+pull the pin out again as soon as the current returns. The logic restarts the
+current from zero 10 us later if the pin is back in compliance, and after the
+fourth trip in a row it raises ``fault`` and keeps the output off until
+``disable`` has been high for at least 10 us and is released, as TX_FAULT and
+TX_DISABLE work in optical transceivers. A dip that stays between 0.6 V and
+0.7 V is not caught. The monitor draws 2 uA from ``vref_por`` and about 4 uA
+from AVDD. Turning the output off describes all three, with the fault's timing
+and a figure, and their rows are among the project's own rows in the Results
+table below.
 
 Results
 -------

@@ -828,3 +828,25 @@ The cascode's sidewall junction stops a power-up at -40 C
    all) and no perimeter, on the cascode's junction only.
 :Run: The CI run's ``casc_start`` deck at ss_cold and 5.0 V, copied and run
    with ngspice, with each junction.
+
+The pin monitor pulses a laser whose supply runs short
+------------------------------------------------------
+
+:Symptom: ``sag`` at tt, code 255, the diode laser's supply sagging from
+   3.3 V to 2.2 V over 10 us and held 20 us (a copy of the bench's deck): the
+   monitor tripped 40 times at about 1.9 MHz, iout a sawtooth from 1.01 to
+   12.76 mA (7.26 mA on average), the pin between 0.577 and 1.364 V. The
+   regulated cascode changed none of this.
+:Cause: The monitor held the clamp only while the pin was below 0.6 V. With
+   the current off, the laser's drop vanished and the pin rose back into
+   compliance, so the clamp let go, the current returned, and the laser's drop
+   pulled the pin under the threshold again. The laser's drop at full scale
+   (about 1.7 V) is far larger than any hysteresis the monitor could have.
+:Fix: The monitor latches its first trip while the logic raises ``arm``. The
+   logic holds the output off for 8 us after each trip, restarts it only
+   once the pin has stayed in compliance for 2 us with the latch armed, and
+   latches ``fault`` at the fourth trip, so at most three restarts reach the
+   laser. Turning the output off gives the timing.
+:Run: The copy of ``sag`` above, ``signoff sim`` at tt on the extracted bank,
+   before the fix. After it, the ``headroom`` and ``open`` benches of the
+   whole circuit at every corner.

@@ -3,7 +3,7 @@
 SIM := build/sim
 PLOT_RUNS := $(SIM)/top_tt/spec/values.csv $(SIM)/dnl_tt_mc/spec/values.csv $(SIM)/dnl_tt/spec/values.csv \
 	$(SIM)/comp_tt/spec/values.csv $(SIM)/comp_ss_cold/spec/values.csv $(SIM)/comp_ff_hot/spec/values.csv \
-	$(SIM)/noise_tt/spec/values.csv $(SIM)/zout_tt/spec/values.csv
+	$(SIM)/noise_tt/spec/values.csv $(SIM)/zout_tt/spec/values.csv $(SIM)/headroom_tt/spec/values.csv
 SIM_INPUTS := build/sar.vvp build/pex/sense_bank.spice spice/*.spice
 
 .PHONY: plots
@@ -30,3 +30,6 @@ $(SIM)/noise_tt/spec/values.csv: benches/noise.sp benches/noise_devices.txt benc
 
 $(SIM)/zout_tt/spec/values.csv: benches/zout.sp benches/core_bench.inc $(SIM_INPUTS)
 	$(SIGNOFF) sim $(CONFIG) zout --corner tt -j 1 --out $(SIM)/zout_tt
+
+$(SIM)/headroom_tt/spec/values.csv: benches/headroom.sp benches/laser.inc benches/laser_diode.inc $(SIM_INPUTS)
+	$(SIGNOFF) sim $(CONFIG) headroom --corner tt -j 1 --out $(SIM)/headroom_tt

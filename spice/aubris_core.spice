@@ -3,7 +3,7 @@
 .subckt aubris_core avdd dvdd vss iout vref vref_por ibias vss_sense
 + trim4 trim3 trim2 trim1 trim0 half cal zero strobe
 + enable7 enable6 enable5 enable4 enable3 enable2 enable1 enable0
-+ compare rst_n vgate vsense disable
++ compare rst_n vgate vsense disable arm trip
 
 * Bias and transconductor
 Xbias avdd vss ibias pbias pcasc nbias ncasc bias
@@ -19,7 +19,7 @@ Xcascode avdd vss pbias vref_por run power_good drain vcasc cascode_amp
 Xcal avdd vss cal_a cal_b zero_a disable_a low vref vref_por vsense vgate vcompare run cal_switch
 
 * Output pin monitor
-Xmonitor avdd vss iout vref_por pbias low pin_monitor
+Xmonitor avdd vss iout vref_por pbias arm_b low trip_a pin_monitor
 Xlatch avdd vss vgate vcompare strobe_a latch latch_b strongarm
 
 * Power-on reset
@@ -38,6 +38,7 @@ Xup_zero dvdd avdd vss zero power_good zero_a zero_b level_up
 Xup_strobe dvdd avdd vss strobe power_good strobe_a strobe_b level_up
 * disable reaches the clamp through its shifter alone, never through the logic
 Xup_disable dvdd avdd vss disable power_good disable_a disable_b level_up
+Xup_arm dvdd avdd vss arm power_good arm_a arm_b level_up
 Xup_enable7 dvdd avdd vss enable7 power_good enable7_a enable7_b level_up
 Xup_enable6 dvdd avdd vss enable6 power_good enable6_a enable6_b level_up
 Xup_enable5 dvdd avdd vss enable5 power_good enable5_a enable5_b level_up
@@ -50,6 +51,7 @@ Xup_enable0 dvdd avdd vss enable0 power_good enable0_a enable0_b level_up
 * Level shifters into the DVDD domain
 Xdown_compare avdd dvdd vss latch compare level_down
 Xdown_reset avdd dvdd vss power_good rst_n level_down
+Xdown_trip avdd dvdd vss trip_a trip level_down
 
 * Branch switches, weighted like the branches
 Xswitch7 avdd vss enable7_a enable7_b vgate gate7 tap7 vsense branch_switch weight=128

@@ -2,9 +2,11 @@
 
 * low rises while iout is below half of vref_por (0.6 V), where the branches
 * leave saturation and the loop would wind vgate up towards AVDD. The
-* calibration switches then clamp vgate and discharge Cc as at code 0, so the
-* current comes back from zero when the pin recovers.
-.subckt pin_monitor avdd vss iout vref_por pbias low
+* calibration switches then clamp vgate and discharge Cc as at code 0.
+* While arm_b is low the first trip is latched, so low stays high after the
+* pin recovers, until the logic clears it with arm_b. The laser's own drop
+* would otherwise pull the pin out again as soon as the current returned.
+.subckt pin_monitor avdd vss iout vref_por pbias arm_b low trip
 
 * Threshold divider on vref_por, 2 uA
 * Equal-width arms of one resistor type, so the ratio holds at every corner.
@@ -32,7 +34,22 @@ XP3 pin_low pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29
 * Square up, minimum inverters
 XIN1 low_b pin_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP1 low_b pin_low avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIN2 low low_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIP2 low low_b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN2 out_low low_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP2 out_low low_b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Trip latch, two NOR gates, cleared while arm_b is high
+* trip_b = not (out_low or trip), trip = not (trip_b or arm_b)
+XSN1 trip_b out_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN2 trip_b trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP1 sp out_low avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP2 trip_b trip sp avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRN1 trip trip_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN2 trip arm_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP1 rp arm_b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRP2 trip trip_b rp avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Output, the pin low or the trip held
+XLN low trip_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP low trip_b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends pin_monitor

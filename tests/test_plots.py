@@ -9,7 +9,7 @@ import pytest
 from aubris import measure, plots, post
 
 ROOT = Path(__file__).resolve().parents[1]
-PNGS = ["power_up.png", "dnl_inl.png", "compliance.png", "noise.png", "zout.png"]
+PNGS = ["power_up.png", "dnl_inl.png", "compliance.png", "noise.png", "zout.png", "fault.png"]
 
 
 def write(path, header, rows):
@@ -70,6 +70,17 @@ def write_zout(where, inductance=0.0):
               np.column_stack([frequency, admittance.real, admittance.imag]))
 
 
+def write_headroom(where):
+    time = np.linspace(0, 165e-6, 1651)
+    supply = np.interp(time, [0, 80e-6, 90e-6, 140e-6, 141e-6, 165e-6], [3.3, 3.3, 1.9, 1.9, 3.3, 3.3])
+    sink = np.where((time > 27e-6) & ((time < 87e-6) | (time > 157e-6)), 12.75e-3, 0.0)
+    pin = supply - 1.7 * sink / 12.75e-3
+    fault = np.where((time > 125e-6) & (time < 156e-6), 1.8, 0.0)
+    disable = np.where((time > 145e-6) & (time < 155e-6), 1.8, 0.0)
+    write(where / "headroom.txt", ["time", "supply", "pin_voltage", "sink", "fault", "disable"],
+          np.column_stack([time, supply, pin, sink, fault, disable]))
+
+
 def write_runs(base):
     write_top(base / "top" / "spec" / "top" / "tt")
     for sample in range(1, 4):
@@ -79,11 +90,13 @@ def write_runs(base):
         write_comp(base / f"comp_{corner}" / "spec" / "comp" / corner)
     write_noise(base / "noise" / "spec" / "noise" / "tt")
     write_zout(base / "zout" / "spec" / "zout" / "tt")
+    write_headroom(base / "headroom" / "spec" / "headroom" / "tt")
 
 
 def run(base, out):
     return plots.main(["--top", str(base / "top"), "--dnl-samples", str(base / "dnl_mc"), "--dnl", str(base / "dnl"),
-                       "--comp", str(base / "comp_{corner}"), "--noise", str(base / "noise"), "--zout", str(base / "zout"), "--out", str(out)])
+                       "--comp", str(base / "comp_{corner}"), "--noise", str(base / "noise"), "--zout", str(base / "zout"),
+                       "--headroom", str(base / "headroom"), "--out", str(out)])
 
 
 @pytest.fixture

@@ -119,6 +119,7 @@ Every DC analysis is meant to converge by Newton's steps alone. `make convergenc
 | ready | output | DVDD | high once calibration is done and the code is applied |
 | disable | input | DVDD | asynchronous; high turns iout off within 1 us at any code, with or without clk, and keeps the trim code |
 | recal | input | DVDD | a rising edge, held for at least two clocks, reruns the calibration with iout off and ready low |
+| fault | output | DVDD | latched laser fault: high within 100 us once the pin stays out of compliance at a nonzero code, with iout held off; disable held high for 10 us and released resets it |
 
 ## Getting started
 
