@@ -5,8 +5,8 @@ Aubris with vref_por or ibias arriving after AVDD
 
 * Options
 .option method=gear
-* Keep KLU out: it would take about two thirds of the time, but with it the
-* transient's operating point falls to gmin, source and transient stepping.
+* KLU solves the extracted bank's sparse matrix in about two thirds of the time
+.option klu
 
 * Parameters
 * late = 0 holds vref_por at 0 V and late = 1 holds ibias off, until 20 us
