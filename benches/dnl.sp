@@ -19,6 +19,9 @@ Aubris DNL over all codes at 1.5 V output
 
 * Options
 .option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl2=400
+* KLU halves the sweep's time. It stalled the sweep only while the drains
+* floated at code 0, before core_bench.inc started them from a nodeset.
+.option klu
 
 * Parameters
 .param code=0 trim_code=16 vout=1.5 ac_ref=0
