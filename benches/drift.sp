@@ -51,7 +51,9 @@ while bit >= 1
   alter vtrim2 dc = level * (floor(trial / 4) - 2 * floor(trial / 8))
   alter vtrim1 dc = level * (floor(trial / 2) - 2 * floor(trial / 4))
   alter vtrim0 dc = level * (trial - 2 * floor(trial / 2))
-  tran 2n 1.45u
+  * Only the latch's decision at the end of a trial is read, so the step
+  * may grow to 10 ns between the edges.
+  tran 2n 1.45u 0 10n
   let seen = v(compare)[length(v(compare)) - 1]
   if seen > level / 2
     let decided = trial
