@@ -828,3 +828,72 @@ The cascode's sidewall junction stops a power-up at -40 C
    all) and no perimeter, on the cascode's junction only.
 :Run: The CI run's ``casc_start`` deck at ss_cold and 5.0 V, copied and run
    with ngspice, with each junction.
+
+Device bypass moves the transients' figures
+-------------------------------------------
+
+:Symptom: With ``.option bypass=1`` beside KLU, ``late_ref`` at tt (late 0)
+   took 105 s of CPU against 127 s, but read 0.0928 % for the code-128 error
+   against 0.1059 % and 6.36 uA before power_good against 1.04 uA. ``dnl`` at
+   tt without mismatch took 45 s against 71 s with the same figures to five
+   digits, but sample 1 fell to gmin stepping (9 notes in two minutes) and
+   was stopped.
+:Cause: A bypassed device keeps its last currents and charges while its
+   voltages move less than the tolerances, which the transient's integration
+   and the sweep's Newton steps do not tolerate here.
+:Fix: None. Bypass stays off.
+:Run: Copies of the ``signoff sim`` decks of ``late_ref`` and ``dnl`` at tt,
+   run with ngspice and ``rusage all``.
+
+A longer step limit moves the whole-circuit figures
+---------------------------------------------------
+
+:Symptom: ``late_ref`` at tt (late 0, KLU) with a 20 ns step limit in place
+   of 10 ns took 72 s of CPU against 127 s, but the release after the late
+   reference moved from 0.84661 to 0.84666 us, the current before power_good
+   from 1.0422 to 1.04835 uA and the ready time from 19.644 to 19.647 us.
+   With 50 ns the current before power_good read 1.0418 uA. ``cal`` at tt
+   took 45 s against 68 s with 20 ns and read a residual offset of
+   0.159869 mV against 0.15987 mV, and its pretrim estimate (a difference of
+   two near-equal terms) moved from -0.00012955 to -0.00013118 mV. With
+   40 ns the residual read 0.159868 mV.
+:Cause: The peaks and crossings are read from the waveform's own points, and
+   most of the 10 ns steps are where the circuit is quiet between clock
+   edges, so a longer limit moves the points that the figures are read from.
+:Fix: None for the whole-circuit benches, which keep 10 ns. The trials of
+   ``drift`` read only the latch's decision at their end, so they step up to
+   10 ns (their default limit was the 2 ns print step), with the same
+   figures.
+:Run: Copies of the ``signoff sim`` decks of ``late_ref`` and ``cal`` at tt,
+   no mismatch.
+
+KLU makes the drift bench's operating points step
+-------------------------------------------------
+
+:Symptom: With KLU, ``drift`` at tt without mismatch stepped gmin twice
+   (dynamic, then true gmin stepping) at the operating points after the
+   search and took 75 s of CPU against 59 s without it.
+:Cause: Not found. The default solver converges there by Newton's steps.
+:Fix: None. ``drift`` stays on the default solver. Its tt sample 1 still
+   steps at the closing operating point at -40 C with either solver (8 notes)
+   although the core bench's nodesets lie within 60 mV of the solution
+   (vgate 1.222 V, drains 0.504 V, vcasc 1.454 V, amplifier output 0.291 V).
+:Run: Copies of the ``signoff sim`` decks of ``drift`` at tt, nominal and
+   sample 1.
+
+The strap network has no series chains left to merge
+----------------------------------------------------
+
+:Symptom: Merging resistors in series was meant to shrink the extracted bank,
+   but ``build/pex/sense_bank.spice`` has no node that joins exactly two strap
+   resistors and nothing else.
+:Cause: ``aubris/straps.py`` already folds every inner node of three or
+   fewer resistors (the star-mesh transform). Of the subcircuit's 991 nodes,
+   976 are on the 1777 strap resistors, and the 437 inner ones each join four
+   to fifteen. The 420 unit heads at the end of a single strap resistor carry
+   the unit's own poly capacitance, so they stay.
+:Fix: None. The bank's share of the matrix is small in any case: KLU's
+   factor and solve take about a fifth of a whole-circuit transient, and the
+   device evaluations most of the rest.
+:Run: A count of the nodes of ``build/pex/sense_bank.spice``, and
+   ``rusage all`` on a copy of the ``late_ref`` deck at tt (7487 equations).
