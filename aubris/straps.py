@@ -833,6 +833,45 @@ def node_names(network):
     return names
 
 
+def merge_fingers(lines):
+    """Write each set of transistor fingers on the same four nets with the same geometry as one device of m fingers.
+
+    A finger's drain and source may be swapped, with their areas and perimeters. The merged device
+    keeps the name of its first finger and gives the count as m, and as mult, which scales the kit's
+    mismatch as for that many fingers.
+    """
+    groups, order, kept = {}, [], []
+    for line in lines:
+        tokens = line.split()
+        if not tokens or tokens[0][0].upper() != "X" or len(tokens) < 6 or "fet" not in tokens[5]:
+            kept.append(line)
+            continue
+        name, drain, gate, source, body, model = tokens[:6]
+        values = dict(token.split("=", 1) for token in tokens[6:])
+        if set(values) - {"ad", "as", "pd", "ps", "w", "l"}:
+            raise StrapError(f"{name}: cannot merge a device with {' '.join(sorted(set(values) - {'ad', 'as', 'pd', 'ps', 'w', 'l'}))}")
+        forward = (drain, source, values.get("ad"), values.get("as"), values.get("pd"), values.get("ps"))
+        reverse = (source, drain, values.get("as"), values.get("ad"), values.get("ps"), values.get("pd"))
+        side = min(forward, reverse, key=lambda entry: tuple(str(field) for field in entry))
+        key = (side, gate, body, model, values.get("w"), values.get("l"))
+        if key not in groups:
+            groups[key] = [name, 0, side, gate, body, model, values]
+            order.append(key)
+            kept.append(key)
+        groups[key][1] += 1
+    merged = []
+    for entry in kept:
+        if isinstance(entry, str):
+            merged.append(entry)
+            continue
+        name, count, side, gate, body, model, values = groups[entry]
+        geometry = [f"{field}={value}" for field, value in zip(("ad", "as", "pd", "ps"), side[2:]) if value is not None]
+        geometry += [f"{field}={values[field]}" for field in ("w", "l") if field in values]
+        fingers = [f"m={count}", f"mult={count}"] if count > 1 else []
+        merged.append(" ".join([name, side[0], gate, side[1], body, model, *geometry, *fingers]))
+    return merged
+
+
 def rewrite(network, extracted, out):
     """Write Magic's netlist again with every unit head and source on its own node of the network."""
     title, name, ports, body = read_netlist(extracted)
@@ -910,6 +949,9 @@ def rewrite(network, extracted, out):
     for key, tie in ties.items():
         if key not in tied:
             raise StrapError(f"{extracted}: no net tie between {' and '.join(sorted(key))}, which is drawn")
+
+    # Merge parallel fingers
+    written = merge_fingers(written)
 
     # Add the network
     added = [f"Rstrap{k} {names[a]} {names[b]} {value:.9g}" for k, (a, b, value, _) in enumerate(network.resistors)]

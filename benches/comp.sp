@@ -34,12 +34,14 @@ let drains = v(xcore.drain)
 let gate = v(vgate)
 wrdata comp.txt pin current drains gate
 
-* Report the MSB's impact-ionisation current at 5.0 V, from its first of 128 fingers
+* Report the MSB's impact-ionisation current at 5.0 V, from its inner fingers
+* The extracted bank gives the inner fingers as one device of m fingers.
 let isub = @m.xcore.xbank.xm7_0.msky130_fd_pr__nfet_g5v0d10v5[isub]
+let fingers = @m.xcore.xbank.xm7_0.msky130_fd_pr__nfet_g5v0d10v5[m]
 meas dc isub_at_5v find isub at=5.0
 meas dc id_at_5v find @m.xcore.xbank.xm7_0.msky130_fd_pr__nfet_g5v0d10v5[id] at=5.0
-let msb_isub_ua = 128 * isub_at_5v * 1e6
-let msb_id_ma = 128 * id_at_5v * 1e3
+let msb_isub_ua = 128 * isub_at_5v / fingers * 1e6
+let msb_id_ma = 128 * id_at_5v / fingers * 1e3
 print msb_isub_ua msb_id_ma
 
 * Leakage into the pin at code 0 and 5.0 V

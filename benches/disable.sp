@@ -24,11 +24,13 @@ Rref_por vref_por_source vref_por 500
 Bibias avdd ibias I = 10u * min(1, max(0, (v(avdd) - v(ibias)) / 0.2))
 Ribias avdd ibias 100meg
 
-* Clock, 2 MHz on DVDD
-* The first edge is off the round-number grid. An edge at 250 ns stopped a
-* d_cosim run with a timestep too small.
-* The clock stops from 48 us to 61 us, both times inside a low phase.
-Vclk clk_free 0 pulse(0 {dvdd} 137n 5n 5n 245n 500n)
+* Clock, 2 MHz on DVDD, 4 ns edges (10 to 90 %)
+* A smooth source sets no breakpoints, where a pulse's corners forced a run of
+* short steps at every edge. The first rising edge, at 139.5 ns, is off the
+* round-number grid: an edge at 250 ns stopped a d_cosim run with a timestep
+* too small. The clock stops from 48 us to 61 us, both times inside a low
+* phase.
+Bclk_free clk_free 0 V = {dvdd} * 0.5 * (1 + tanh(44 * sin(2 * pi * (time - 139.5n) / 500n)))
 Vclk_run clk_run 0 pwl(0 1 48u 1 48.005u 0 61u 0 61.005u 1)
 Bclk clk_source 0 V = v(clk_free) * v(clk_run)
 Rclk clk_source clk 100
@@ -71,7 +73,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ready) i(viout) v(disable_source) v(recal_source) v(clk) v(xdut.cal) v(xdut.vgate) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-tran 5n 86u 0 10n
+* Steps of up to 20 ns between events
+tran 5n 86u 0 20n
 let ready = v(ready)
 let sink = -i(viout)
 let disable = v(disable_source)

@@ -31,10 +31,12 @@ Rref_por vref_por_source vref_por 500
 Bibias avdd ibias I = 10u * min(1, max(0, (v(avdd) - v(ibias)) / 0.2))
 Ribias avdd ibias 100meg
 
-* Clock, 2 MHz on DVDD
-* The first edge is off the round-number grid. An edge at 250 ns stopped a
-* d_cosim run with a timestep too small.
-Vclk clk_source 0 pulse(0 {dvdd} 137n 5n 5n 245n 500n)
+* Clock, 2 MHz on DVDD, 4 ns edges (10 to 90 %)
+* A smooth source sets no breakpoints, where a pulse's corners forced a run of
+* short steps at every edge. The first rising edge, at 139.5 ns, is off the
+* round-number grid: an edge at 250 ns stopped a d_cosim run with a timestep
+* too small.
+Bclk_edge clk_source 0 V = {dvdd} * 0.5 * (1 + tanh(44 * sin(2 * pi * (time - 139.5n) / 500n)))
 Rclk clk_source clk 100
 
 * Laser on its own supply
@@ -74,7 +76,8 @@ set wr_vecnames
 alter @vlaser[pwl] = [ 0 3.3 32u 3.3 32.1u 0 37.1u 0 38.1u 3.3 80u 3.3 90u $&short_volts 140u $&short_volts 141u 3.3 ]
 
 save v(ready) v(fault) i(vlaser) v(iout) v(laser_source) v(disable_source) v(xdut.trip) v(xdut.arm) v(xdut.vgate)
-tran 5n 165u 0 10n
+* Steps of up to 20 ns between events
+tran 5n 165u 0 20n
 let ready = v(ready)
 let fault = v(fault)
 let sink = -i(vlaser)

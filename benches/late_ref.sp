@@ -36,8 +36,10 @@ Ribias avdd ibias 100meg
 Vreplica replica 0 0.15
 XRreplica replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
 
-* Clock, 2 MHz on DVDD
-Vclk clk_source 0 pulse(0 {dvdd} 137n 5n 5n 245n 500n)
+* Clock, 2 MHz on DVDD, 4 ns edges (10 to 90 %)
+* A smooth source sets no breakpoints, where a pulse's corners forced a run of
+* short steps at every edge.
+Bclk_edge clk_source 0 V = {dvdd} * 0.5 * (1 + tanh(44 * sin(2 * pi * (time - 139.5n) / 500n)))
 Rclk clk_source clk 100
 
 * Laser stand-in
@@ -71,7 +73,8 @@ set wr_singlescale
 set wr_vecnames
 save v(avdd_source) v(vref_por_source) v(ibias_on) v(ready) i(viout) i(vreplica) v(xdut.xcore.power_good)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-tran 5n 62u 0 10n
+* Steps of up to 20 ns between events
+tran 5n 62u 0 20n
 let source = v(avdd_source)
 let reference = v(vref_por_source)
 let bias_on = v(ibias_on)

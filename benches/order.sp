@@ -29,9 +29,11 @@ Ribias avdd ibias 100meg
 Vreplica replica 0 0.15
 XRreplica replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
 
-* Clock, 2 MHz at the DVDD level
-* The clock driver is taken to sit on the same DVDD, so its swing follows the supply.
-Vclock clock_unit 0 pulse(0 1 137n 5n 5n 245n 500n)
+* Clock, 2 MHz at the DVDD level, 4 ns edges (10 to 90 %)
+* The clock driver is taken to sit on the same DVDD, so its swing follows the
+* supply. A smooth source sets no breakpoints, where a pulse's corners forced a
+* run of short steps at every edge.
+Bclock clock_unit 0 V = 0.5 * (1 + tanh(44 * sin(2 * pi * (time - 139.5n) / 500n)))
 Bclk clk_source 0 V = v(clock_unit) * v(dvdd_source)
 Rclk clk_source clk 100
 
@@ -65,7 +67,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(avdd_source) v(dvdd_source) v(dvdd) v(ready) i(viout) i(vreplica) v(xdut.cal)
-tran 5n 86u 0 10n
+* Steps of up to 20 ns between events
+tran 5n 86u 0 20n
 let avdd_source = v(avdd_source)
 let dvdd_source = v(dvdd_source)
 let dvdd = v(dvdd)

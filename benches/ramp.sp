@@ -30,8 +30,10 @@ Vibias_on ibias_on 0 pwl(0 {1 - follow} 0.5u {1 - follow} {0.5u + 1/0.33e6} 1)
 Bibias avdd ibias I = 10u * v(ibias_on) * min(1, max(0, (v(avdd) - v(ibias)) / 0.2))
 Ribias avdd ibias 100meg
 
-* Clock, 2 MHz on DVDD
-Vclk clk_source 0 pulse(0 {dvdd} 137n 5n 5n 245n 500n)
+* Clock, 2 MHz on DVDD, 4 ns edges (10 to 90 %)
+* A smooth source sets no breakpoints, where a pulse's corners forced a run of
+* short steps at every edge.
+Bclk_edge clk_source 0 V = {dvdd} * 0.5 * (1 + tanh(44 * sin(2 * pi * (time - 139.5n) / 500n)))
 Rclk clk_source clk 100
 
 * Laser stand-in

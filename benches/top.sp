@@ -28,10 +28,12 @@ Ribias avdd ibias 100meg
 Vreplica replica 0 0.15
 XRreplica replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
 
-* Clock, 2 MHz on DVDD
-* The first edge is off the round-number grid. An edge at 250 ns stopped a
-* d_cosim run with a timestep too small.
-Vclk clk_source 0 pulse(0 {dvdd} 137n 5n 5n 245n 500n)
+* Clock, 2 MHz on DVDD, 4 ns edges (10 to 90 %)
+* A smooth source sets no breakpoints, where a pulse's corners forced a run of
+* short steps at every edge. The first rising edge, at 139.5 ns, is off the
+* round-number grid: an edge at 250 ns stopped a d_cosim run with a timestep
+* too small.
+Bclk_edge clk_source 0 V = {dvdd} * 0.5 * (1 + tanh(44 * sin(2 * pi * (time - 139.5n) / 500n)))
 Rclk clk_source clk 100
 
 * Laser stand-in behind its bond wire
@@ -74,7 +76,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(avdd_source) v(ready) i(viout) v(code7_source) v(code6_source) v(code5_source) v(code4_source) v(code3_source) v(code2_source) v(code1_source) v(code0_source) i(vavdd) i(vreplica) v(xdut.xcore.power_good) v(xdut.vgate) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-tran 5n 76u 0 10n
+* Steps of up to 20 ns between events
+tran 5n 76u 0 20n
 let source = v(avdd_source)
 let ready = v(ready)
 let sink = -i(viout)

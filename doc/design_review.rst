@@ -307,10 +307,38 @@ block, find the rows that cover it and rerun their benches.
        from 0.10 to 8.62 mA. A diode laser from a supply sagging 3.3 to 2.8 V
        gives 25 trips in 17 us. The pin monitor has no hold, and each release
        lets the laser's own drop pull the pin under its threshold again.
-     - Open. A latched fault output with the optical-transceiver protocol
-       (hold the output off, reset by ``disable``) is the planned fix.
-     - Not yet built.
-     - Open. Not rerun on the cascoded output.
+     - The pin monitor latches its first trip while the logic raises
+       ``arm``. The logic holds the output off for 8 us after each trip,
+       restarts it only after 2 us in compliance with the latch armed, and
+       at the fourth trip latches ``fault`` (three restarts at most), which
+       keeps the output off until ``disable`` has been high for 10 us and is
+       released, or a power cycle. Turning the output off gives the timing.
+     - ``headroom`` (a diode laser whose supply drops to 0 V for 5 us, then
+       sags from 3.3 to 1.9 V, then a 10 us ``disable``) and ``open`` (an
+       open laser at code 0 through calibration and a ``disable`` pulse, then
+       code 255, a reset with the laser still open, then its contact
+       closing), whole circuit, rows of the project's own at every corner
+       (``fault_time``, ``fault_restarts``, ``fault_off``,
+       ``fault_reset_clears``, ``fault_reset_return``,
+       ``fault_reset_overshoot``, ``fault_dropout``, ``fault_dropout_peak``,
+       ``fault_open_time``, ``fault_open_again``, ``fault_open_off``,
+       ``fault_quiet``); the Icarus cases of the logic; the planted bug
+       ``fault_not_latched``.
+     - Rechecked on the regulated cascode before the fix (a copy of ``sag``,
+       tt, code 255, extracted bank, the laser's supply sagging from 3.3 to
+       2.2 V and held 20 us): 40 trips at about 1.9 MHz, iout 1.01 to
+       12.76 mA. After the fix (``signoff sim`` of ``headroom`` and ``open``,
+       extracted bank, tt / ss_cold / ff_hot): ``fault`` 39.6 / 39.5 /
+       39.5 us after the pin left compliance, three restarts of about 1 us
+       each, iout while latched 0.10 / 0.08 / 0.11 uA, back within 1 % 2.77 /
+       2.70 / 2.87 us after the reset with no overshoot above 0.003 LSB; the
+       open laser raises ``fault`` 32.6 / 32.6 / 32.1 us after the code step
+       and again 31.6 us after the reset; no fault through the dropout, the
+       calibration, code 0 or ``disable``. Each restart lifts the pin 0.5 to
+       0.9 V above the laser's supply for under 1 us, because the cascode's
+       gate rises before the current does. Not run: mismatch samples of
+       these benches, a laser supply that sags more slowly than the 64-clock
+       clearing of the trip count.
    * - Q2
      - serious
      - Core bench, tt, code 255: a 1 V/us pin ramp from 0.7 to 5.0 V kept iout

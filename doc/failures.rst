@@ -919,3 +919,31 @@ The strap network has no series chains left to merge
    device evaluations most of the rest.
 :Run: A count of the nodes of ``build/pex/sense_bank.spice``, and
    ``rusage all`` on a copy of the ``late_ref`` deck at tt (7487 equations).
+
+The clock's corners and the bank's fingers set the transients' time
+-------------------------------------------------------------------
+
+:Symptom: The whole-circuit transients took most of the sign-off's CPU
+   time: at tt, ``top`` took 164 s, ``order`` 207 s, ``disable`` 231 s and
+   ``cal`` 76 s on a loaded machine, with about 140 time points a
+   microsecond against the 100 that the 10 ns step limit asks for.
+:Cause: Two things. The clock was a pulse source, and ngspice restarts its
+   step at each of a pulse's corners and grows it again, so every 5 ns edge
+   cost a run of short steps, about 40 points a clock period in all. And the
+   extracted bank held its 447 transistor fingers as separate devices, which
+   were nearly half of the circuit's device evaluations.
+:Fix: The clock is a smooth source with the same 2 MHz, 4 ns edges (10 to
+   90 %) and first rising edge, which sets no breakpoints.
+   ``aubris/straps.py`` writes each set of fingers on the same four nets with
+   the same geometry as one device of m fingers (16 devices for the bank),
+   with the kit's ``mult`` set to the same count so that its mismatch is
+   scaled as for that many fingers. The long whole-circuit benches step up to
+   20 ns between events.
+:Run: Copies of the ``signoff sim`` decks at tt, no mismatch, run with
+   ngspice on the same machine: ``top`` 164 s, 120 s with the merged bank and
+   83 s with the smooth clock as well (the same 10 ns limit), its figures the
+   same to four digits except the power-up time (18.2444 against 18.2473 us)
+   and the overshoot of the 128 to 0 step (2.556 against 2.607 LSB); with the
+   merged bank alone every figure agreed to six digits. ``order`` 207 against
+   79 s, ``disable`` 231 against 101 s, ``cal`` 76 against 40 s and
+   ``late_ref`` 106 against 48 s with all three changes.

@@ -87,6 +87,9 @@ after a step from code 0. A fourth trip without 64 clocks in compliance
 between them latches ``fault``, and the output then stays off until you reset
 it. An open laser, which lets the sink pull the pin to 0 V, trips again while
 the output is still off, so it raises ``fault`` with no restart at all.
+Note that a pin which stays in compliance for more than 32 us between trips
+clears the count each time, so a supply that runs short only now and then is
+restarted each time and never raises ``fault``.
 
 .. list-table::
    :header-rows: 1

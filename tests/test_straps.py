@@ -377,3 +377,43 @@ def test_whole_port_takes_its_strap_out(tmp_path):
     path, _ = single(tmp_path)
     figures = straps.solve(straps.build(straps.read_layout(path), whole={"vss"}), 0)
     assert figures["ground"] == pytest.approx(4.5 / 2, rel=1e-9)
+
+
+# Parallel fingers
+
+def test_merge_fingers_joins_either_orientation_and_keeps_the_first_name():
+    lines = [
+        "* bank",
+        "XM7_0 drain gate7 source7 body7 sky130_fd_pr__nfet_g5v0d10v5 ad=2.32 pd=16.29 as=2.32 ps=16.29 w=16 l=1",
+        "XM7_1 source7 gate7 drain body7 sky130_fd_pr__nfet_g5v0d10v5 ad=2.32 pd=16.29 as=2.32 ps=16.29 w=16 l=1",
+        "XM7_2 drain gate7 source7 body7 sky130_fd_pr__nfet_g5v0d10v5 ad=2.32 pd=16.29 as=4.64 ps=32.58 w=16 l=1",
+        "XM7_3 source7 gate7 drain body7 sky130_fd_pr__nfet_g5v0d10v5 ad=4.64 pd=32.58 as=2.32 ps=16.29 w=16 l=1",
+        "XM7_4 drain gate7 source7 body7 sky130_fd_pr__nfet_g5v0d10v5 ad=2.32 pd=16.29 as=2.32 ps=16.29 w=16 l=1",
+        "XR7_0 unit7_0_top unit7_0_bottom vss sky130_fd_pr__res_high_po_1p41 l=11.8",
+        "XM0_0 drain gate0 source0 body0 sky130_fd_pr__nfet_g5v0d10v5 ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=1",
+    ]
+    merged = straps.merge_fingers(lines)
+    assert merged[0] == "* bank"
+    assert merged[1] == ("XM7_0 drain gate7 source7 body7 sky130_fd_pr__nfet_g5v0d10v5 "
+                         "ad=2.32 as=2.32 pd=16.29 ps=16.29 w=16 l=1 m=3 mult=3")
+    assert merged[2] == ("XM7_2 drain gate7 source7 body7 sky130_fd_pr__nfet_g5v0d10v5 "
+                         "ad=2.32 as=4.64 pd=16.29 ps=32.58 w=16 l=1 m=2 mult=2")
+    assert merged[3].startswith("XR7_0 ")
+    assert merged[4].endswith("w=16 l=1") and merged[4].startswith("XM0_0 ")
+    assert len(merged) == 5
+
+
+def test_merge_fingers_keeps_other_nets_and_lengths_apart():
+    lines = [
+        "XA drain vcasc iout drain sky130_fd_pr__nfet_g5v0d10v5 ad=2.32 pd=16.29 as=2.32 ps=16.29 w=16 l=0.5",
+        "XB drain vcasc iout drain sky130_fd_pr__nfet_g5v0d10v5 ad=2.32 pd=16.29 as=2.32 ps=16.29 w=16 l=1",
+        "XC drain vcasc out drain sky130_fd_pr__nfet_g5v0d10v5 ad=2.32 pd=16.29 as=2.32 ps=16.29 w=16 l=0.5",
+    ]
+    assert [line.split()[0] for line in straps.merge_fingers(lines)] == ["XA", "XB", "XC"]
+    assert not any("m=" in line for line in straps.merge_fingers(lines))
+
+
+def test_merge_fingers_refuses_a_device_it_cannot_scale():
+    with pytest.raises(straps.StrapError):
+        straps.merge_fingers(["XA d g s b sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=2",
+                              "XB d g s b sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=2"])
