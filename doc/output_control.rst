@@ -153,19 +153,27 @@ output off.
      - 3
      -
 
-The figure shows the ``headroom`` bench at tt on the extracted bank. A 5 us
-dropout of the laser's supply to 0 V at 32 us trips the latch once, and the
-current comes back about 11 us after the dropout began, with no fault. The
-supply then sags from 3.3 V to 1.9 V, where the pin cannot stay in compliance
-at full scale. The current restarts three times, each a pulse of about 1 us,
-and ``fault`` rises. The output stays off when the supply comes back, until
-the 10 us ``disable`` pulse resets the fault.
+The figure shows the ``headroom`` bench at tt on the extracted bank, drawn by
+``make plots`` on 24 Dec 2026. A 5 us dropout of the laser's supply to 0 V at
+32 us trips the latch once, and the current is back within 1 % 6.7 us after
+the supply is, with no fault. The supply then sags from 3.3 V to 1.9 V, where
+the pin cannot stay in compliance at full scale. The current restarts three
+times, each a pulse of under 0.25 us above a tenth of full scale that peaks
+near 7.7 mA, and ``fault`` rises 39.6 us after the pin first fell below
+0.7 V. The output stays off when the supply comes back, until the 10 us
+``disable`` pulse resets the fault, and the current is back within 1 % in
+2.8 us.
 
 .. image:: fault.png
    :alt: The laser's supply, the pin, iout, fault and disable through a dropout, a sag and the reset
 
 The logic needs ``clk`` to restart the output and to raise ``fault``. With the
 clock stopped, a trip holds iout off until the clock runs again.
+
+Each start of the current, after a trip as after calibration or ``disable``,
+lifts the pin 0.5 to 0.9 V above the laser's supply for under 1 us, because
+the cascode's gate rises before the current does and couples into the pin
+while the laser carries no current (``headroom``, every corner).
 
 A dip that stays above 0.6 V is not caught, and it need not be: the gate
 amplifier holds the bank's drains at 0.50 V, so down to 0.7 V on the pin the

@@ -78,13 +78,6 @@ def headroom_run(tmp_path, restarts=3, fault_at=125.0, off=0.1e-6, overshoot=0.3
                                       "trip", "arm", "gate"], columns)
 
 
-@pytest.fixture
-def corner(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
-    return tmp_path
-
-
 def test_headroom_known_answer(corner, capsys):
     headroom_run(corner)
     assert post.main(["headroom"]) == 0
