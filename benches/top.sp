@@ -76,8 +76,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(avdd_source) v(ready) i(viout) v(code7_source) v(code6_source) v(code5_source) v(code4_source) v(code3_source) v(code2_source) v(code1_source) v(code0_source) i(vavdd) i(vreplica) v(xdut.xcore.power_good) v(xdut.vgate) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-* Steps of up to 20 ns between events
-tran 5n 76u 0 20n
+* Steps of up to 35 ns between events
+tran 5n 76u 0 35n
 let source = v(avdd_source)
 let ready = v(ready)
 let sink = -i(viout)
