@@ -947,3 +947,22 @@ The clock's corners and the bank's fingers set the transients' time
    merged bank alone every figure agreed to six digits. ``order`` 207 against
    79 s, ``disable`` 231 against 101 s, ``cal`` 76 against 40 s and
    ``late_ref`` 106 against 48 s with all three changes.
+
+The calibration bench stays above half its time with gear
+---------------------------------------------------------
+
+:Symptom: With the merged bank, the smooth clock and a 20 ns step limit,
+   ``cal`` at tt still took 27.7 s of CPU against 48.8 s on the tree before,
+   0.57 of it; with a 35 ns limit 27.0 s and with 50 ns 26.0 s.
+:Cause: The calibration's own events. Every second clock a level shifter or
+   the StrongARM latch flips, and each flip costs about 90 steps of some
+   20 ps (1481 of the run's 2685 steps are shorter than 0.1 ns, at 50 ns), so
+   the step limit matters little. The first 3 us (supplies and reset) take
+   another fifth of the points.
+:Fix: Trapezoidal integration in ``cal`` alone, which takes about a fifth
+   fewer points than gear there: 22.8 s, and the same residual (0.159866
+   against 0.159867 mV at tt, and equal to five digits at ss_cold and ff_hot
+   without mismatch).
+:Run: Copies of the ``signoff sim`` deck of ``cal`` at tt, no mismatch, on the
+   same machine; then ``signoff sim`` of ``cal`` at every corner, without
+   mismatch and with three samples.
