@@ -7,8 +7,8 @@ holds anywhere from 0.7 to 5.0 V on the pin. The block calibrates its own
 amplifier offset each time it powers up.
 
 The other documents in this folder are the datasheet (``datasheet.rst``), the
-disable input, calibration on request and dropout protection
-(``output_control.rst``), the runs at the crossings of the corners
+disable input, calibration on request, dropout protection and the laser
+fault (``output_control.rst``), the runs at the crossings of the corners
 (``crossings.rst``), the table of the design reviews' findings
 (``design_review.rst``) and the design failures met so far
 (``failures.rst``).
@@ -103,8 +103,9 @@ agree, so a change is applied 5 clocks (2.5 us at 2 MHz) after it is stable.
 A bus caught in the middle of a change is never applied.
 
 ``disable`` turns iout off within 1 us at any code without the clock, and
-``recal`` reruns the calibration. Both are described in
-``output_control.rst``.
+``recal`` reruns the calibration. ``fault`` rises when the pin stays out of
+compliance, and ``disable`` resets it. All three are described in Turning the
+output off.
 
 Running the benches
 -------------------
@@ -189,6 +190,18 @@ the README and in ``signoff/pending``.
        2 us with it stopped, then a calibration request
      - ``off_us``, ``off_peak_ua``, ``on_us``, ``overshoot_lsb``, ``kept``,
        ``recal_iout_ua``, ``recal_error_pct``
+   * - ``headroom``
+     - The whole circuit at code 255 into a diode laser whose supply drops to
+       0 V for 5 us, then sags from 3.3 V to 1.9 V and comes back, then a
+       10 us ``disable``
+     - ``fault_us``, ``restarts``, ``trips``, ``off_ua``, ``reset_cleared``,
+       ``reset_return_us``, ``reset_overshoot_lsb``, ``dropout_kept``,
+       ``dropout_peak_lsb``
+   * - ``open``
+     - The whole circuit into an open laser: code 0 through calibration and a
+       2 us ``disable``, code 255, a 10 us ``disable`` with the laser still
+       open, then the laser's contact closing
+     - ``quiet``, ``fault_us``, ``cleared_us``, ``again_us``, ``off_ua``
 
 The model needs ``build/gds/sense_bank.gds`` (``make layout``) and stops with
 an error without it. It compares its own output noise at code 255 with the
