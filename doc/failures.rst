@@ -966,3 +966,21 @@ The calibration bench stays above half its time with gear
 :Run: Copies of the ``signoff sim`` deck of ``cal`` at tt, no mismatch, on the
    same machine; then ``signoff sim`` of ``cal`` at every corner, without
    mismatch and with three samples.
+
+The d_cosim shim reports a time reversal at a clock edge
+--------------------------------------------------------
+
+:Symptom: In a CI run, ``headroom`` at ff_hot printed "Error: time reversal
+   (0.000156642883->0.0001566421347) in Icarus Shim VPI!" twice, at the clock
+   edge after the reset of the fault, and the sign-off voided the run. Its
+   figures, read from the run's own file, were those of every other corner's
+   run in kind. A 10 ns step limit moved the error to 156.64151 us.
+:Cause: ngspice rejected a step just after the clock's edge and backed up
+   by 0.75 ns, after the Icarus image had already advanced. The shim accepts a
+   backup of up to one of its ticks, which is the logic's time precision, 1 ps
+   then. With the smooth clock no breakpoint pins a step to the edge.
+:Fix: The logic's precision is 1 ns (``timescale 1ns/1ns``), which nothing in
+   a logic without delays needs finer.
+:Run: Copies of the CI run's deck, once with the 10 ns limit and once with
+   the logic compiled at 1 ns precision: no error, and every figure equal to
+   six digits to those read from the voided run.

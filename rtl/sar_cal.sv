@@ -1,5 +1,9 @@
 // Offset calibration sequencer
-`timescale 1ns/1ps
+
+// Keep the precision at 1 ns, the shim's tick in d_cosim. It reports an error
+// whenever ngspice backs a rejected step up by more than one tick, and a
+// smooth clock lets it back up by a fraction of a nanosecond at an edge.
+`timescale 1ns/1ns
 
 module sar_cal (
     input  logic       clk,
