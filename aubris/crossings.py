@@ -10,7 +10,7 @@ EXIT = re.compile(r"^exit = (\d+)$", re.MULTILINE)
 CPU = re.compile(r"^cpu_s = ([\d.]+) ([\d.]+)$", re.MULTILINE)
 
 
-BENCHES = ["ota", "trim", "latch", "level", "calsw", "por", "loop", "comp", "dropout", "top", "pin"]
+BENCHES = ["ota", "trim", "latch", "level", "calsw", "por", "loop", "comp", "dropout", "top", "pin", "casc_loop"]
 CORNERS = ["sf_cold", "fs_hot", "ff_hot_low", "ss_cold_high", "ss_cold_rc_low", "ff_hot_rc_high", "ss_hot",
            "tt", "tt_rc_low", "tt_rc_high"]
 

@@ -17,13 +17,14 @@ Aubris output cascode loop gain at codes 1, 128 and 255
 * Bench and device under test
 .include core_bench.inc
 
-* Starting point of the cascode's gate, a gate-source voltage above the drains
-* The amplifier's output starts 1.2 V below vcasc, so that the follower
-* conducts at every corner (its threshold is 1.13 V at ss_cold). Its tail (a
-* PMOS's Vgs above the drains), mirror (an NMOS's Vgs) and reference start
-* where they settle: without them the operating points of ss_cold at 0.7 V
-* stepped gmin 15 times, with them 3.
-.nodeset v(xcore.drain)=0.5 v(xcore.vcasc)=1.3 v(xcore.xcascode.error)=0.1
+* Starting point of the amplifier
+* The amplifier's output starts at vss, which turns the follower fully on at
+* every corner; across codes and corners it settles anywhere from 0.01 to
+* 0.6 V. The tail starts a PMOS's Vgs above the drains, the mirror an NMOS's
+* Vgs above vss and the reference where it settles. From the core bench's
+* 0.2 V every operating point at sf and -40 C fell to a transient one, and
+* from 0.1 V code 128 at fs and 85 C did.
+.nodeset v(xcore.xcascode.error)=0
 .nodeset v(xcore.xcascode.tail)=1.6 v(xcore.xcascode.mirror)=1.0 v(xcore.xcascode.reference)=0.5
 
 * Current probe into the drain reference

@@ -60,16 +60,19 @@ XM2 mirror reference tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=
 * Mirror load
 * gm/ID 9, half the pair's gm, so it adds little to the amplifier's noise,
 * which reaches the pin above the main loop's bandwidth. Small, so the mirror
-* pole stays above 150 MHz. At code 1 error falls to about 0.1 V, where
-* this load leaves saturation and the loop gain drops to about 2, which
-* costs nothing at 50 uA.
+* pole stays above 150 MHz. At code 1 error sits at 0.01 to 0.3 V, where this
+* load may leave saturation, so the loop gain there runs from below 1 to 20.
 XM3 error mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Dominant pole
-* 0.3 pF puts the crossing near 25 MHz, below the drains' own pole at code 1
-* (about 80 MHz) and vcasc's, for at least 50 deg at every corner.
-XCX error vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Dominant pole and zero
+* 0.59 pF sets the crossing, 15 to 55 MHz at codes 128 and 255. 11.8 kOhm in
+* series adds a zero at 23 MHz. It gives back the phase that the drains lose
+* at code 1, where 50 uA leaves them slow (25 deg near 20 MHz at fs and 85 C),
+* and that the follower loses into the cascode's gate, so code 1 keeps over
+* 70 deg with the amplifier's full gain.
+XRZ error zero vss sky130_fd_pr__res_high_po w=0.69 l=24
+XCX zero vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * PMOS follower onto vcasc, 70 uA
 * The pin's edges reach vcasc through the cascode's 1.4 pF of gate-drain
