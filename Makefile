@@ -40,6 +40,7 @@ run: setup rtl pex
 # Run every sign-off check
 signoff: setup rtl pex
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/aubris_crossings.toml
 	$(SIGNOFF) run signoff/sense_bank.toml
 
 pending:

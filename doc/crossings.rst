@@ -6,8 +6,10 @@ is slow, cold, at low supply and with high resistance, and ff_hot is the
 opposite. The specification's ranges also allow the crossings of those
 corners, in which one block sees a slow process while its supply is high, or
 the resistors sit at the other end from the transistors. Each block's
-shortest bench was run once at each crossing below, outside CI, and every run
-passed. No block needed a change.
+shortest bench was run once at each crossing below, outside CI. Every run
+passed but the output cascode's gate loop, which needed a zero in its
+compensation (design failures, "The cascode's gate loop loses its margin at
+code 1 at the crossings").
 
 The first runs were made before the pin monitor and the disable input were
 added. ``calsw``, ``loop`` and ``comp``, whose blocks that change touched, and
@@ -16,15 +18,19 @@ the circuit as it is now. ``top`` keeps the figures of the first runs, in
 which the pin monitor and the disable input did not exist. ``ota``, ``trim``,
 ``latch``, ``level`` and ``por`` hold no block that changed.
 
-Since then an amplifier drives the output cascode's gate. None of the
-crossings above was run again with it. The ``pin`` bench was run once at
-ss_hot (slow, 85 C, AVDD 2.97 V, DVDD 1.71 V, high resistance and
-capacitance), the crossing at which the drains sit highest and the bank
-has the least headroom. Its figures are in the last table.
+Since then an amplifier drives the output cascode's gate. Its own loop,
+``casc_loop``, runs at every crossing and at ss_hot in CI, as the row
+``cascode_stability_crossings`` of ``signoff/aubris_crossings.toml``, and
+its figures below come from ``make crossings-casc`` on the circuit as it is
+now. The ``pin`` bench was run at ss_hot (slow, 85 C, AVDD 2.97 V, DVDD
+1.71 V, high resistance and capacitance), the crossing at which the drains
+sit highest and the bank has the least headroom. The other benches above
+were not run again with the amplifier.
 
 In every run the sense bank is the drawn layout, extracted with its strap and
 contact network (``build/pex/sense_bank.spice``), wherever the bench holds it
-(``loop``, ``comp`` and ``top``), and every other block is its schematic. The
+(``loop``, ``comp``, ``dropout``, ``top``, ``pin`` and ``casc_loop``), and
+every other block is its schematic. The
 runs had no mismatch.
 
 Crossings
@@ -75,6 +81,12 @@ Crossings
      - 3.63
      - 1.89
      - high
+   * - ss_hot
+     - ss
+     - 85
+     - 2.97
+     - 1.71
+     - high (``pin`` and ``casc_loop`` only)
    * - tt, tt_rc_low, tt_rc_high
      - tt
      - 27
@@ -82,8 +94,10 @@ Crossings
      - 1.8
      - typical, low, high (``top`` only)
 
-The corners are declared in ``crossings/crossings.toml``, which the sign-off
-does not run. It holds the benches and corners and no rows.
+The crossings are declared in ``signoff/aubris_crossings.toml``, which CI
+runs for the cascode loop's row alone. ``crossings/crossings.toml`` includes
+it and adds the typical corners with low and high resistors and the other
+benches.
 
 Running the crossings
 ---------------------
@@ -97,8 +111,10 @@ core, into ``build/crossings/BENCH/CORNER``. It then prints every figure of
 every run with its CPU time, and the full-scale spread below
 (``python3 -m aubris.crossings build/crossings``, which prints the tables of
 this page with ``--rst``). A run that fails keeps its log and is marked as
-failed with its exit status. The 63 runs in the tables below took 6480 CPU
-seconds, of which the nine ``top`` runs took 3078.
+failed with its exit status. The 63 runs of the first tables below took 6480
+CPU seconds, of which the nine ``top`` runs took 3078. ``make crossings-casc``
+runs ``casc_loop`` alone at the seven crossings, with the pin at 0.7 and
+5.0 V, in 251 CPU seconds.
 
 Rows at the crossings
 ---------------------
@@ -127,7 +143,7 @@ met at every crossing.
      - 2.717
      - 2.723
      - ``por``
-   * - Reset hysteresis (mV)
+   * - Reset hysteresis on 0.1 V/us ramps (mV)
      - at least 50
      - 116.7
      - 120.7
@@ -190,6 +206,17 @@ met at every crossing.
      - 7e-6
      - 0.0002
      - ``dropout``
+   * - Phase margin of the cascode's own loop, codes 1, 128 and 255, pin at 0.7 and 5.0 V (deg)
+     - at least 45
+     - 104.3
+     - 74.6
+     - 95.3
+     - 95.4
+     - 86.7
+     - 102.8
+     - ``casc_loop``
+
+At ss_hot the cascode's loop keeps 101.2 deg.
 
 The blocks hold their own targets at every crossing:
 
@@ -1654,25 +1681,25 @@ Netlists: sense_bank extracted; bias, branch_switch, cal_switch, cascode_amp, gm
      - 5.5014
      - 10.962
    * - ``ramp_dev_lsb``
-     - 0.2631
-     - 0.59679
+     - 0.25337
+     - 0.53219
    * - ``dip1_peak_lsb`` (to 0.7 V)
-     - 0.97754
-     - 2.243
+     - 0.93748
+     - 1.9738
    * - ``dip2_peak_lsb`` (to 0.8 V)
-     - 0.67592
-     - 1.3441
+     - 0.65833
+     - 1.1885
    * - ``dip3_peak_lsb`` (to 1.0 V)
-     - 0.42504
-     - 0.73532
+     - 0.41186
+     - 0.70478
    * - ``pin_low_v``
-     - 0.70086
-     - 0.70172
+     - 0.70087
+     - 0.70175
    * - Exit status
      - 0
      - 0
    * - CPU s (both codes)
-     - 96
+     - 69
      -
 
 The ramps stay within the ``pin_ramp`` row's 1 LSB. The dip to 0.7 V at code
@@ -1681,3 +1708,231 @@ sign-off corners (design failures, "The pin's dips stay above 1 LSB"). With
 the follower bias that the amplifier replaced, the review of the output stage
 read 4.76 LSB for the same dip at ss_hot (design review, T1).
 
+``casc_loop``
+~~~~~~~~~~~~~
+
+Run: ``make crossings-casc`` (``signoff sim crossings/crossings.toml casc_loop --corner NAME --at pin=0.7,5.0``). Netlists: sense_bank extracted; bias, branch_switch, cal_switch, cascode_amp, gm_ota, level_down, level_up, pin_monitor, por, strongarm, trim_dac schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sf_cold
+     - fs_hot
+     - ff_hot_low
+     - ss_cold_high
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - ss_hot
+   * - ``gain1_low (pin=0.7)``
+     - 0.23753
+     - 18.336
+     - 1.8293
+     - 3.9885
+     - 4.5456
+     - 1.6636
+     - 1.5802
+   * - ``gain128_low (pin=0.7)``
+     - 5.0116
+     - 45.98
+     - 40.284
+     - 53.636
+     - 56.611
+     - 38.589
+     - 39.76
+   * - ``pm128_deg (pin=0.7)``
+     - 112.38
+     - 96.839
+     - 97.352
+     - 99.656
+     - 92.824
+     - 104.58
+     - 103.15
+   * - ``ugf128_mhz (pin=0.7)``
+     - 20.358
+     - 18.155
+     - 17.968
+     - 34.174
+     - 30.034
+     - 18.971
+     - 17.777
+   * - ``gain255_low (pin=0.7)``
+     - 11.007
+     - 45.154
+     - 45.428
+     - 63.726
+     - 66.153
+     - 44.524
+     - 46.752
+   * - ``pm255_deg (pin=0.7)``
+     - 104.32
+     - 94.974
+     - 95.348
+     - 99.24
+     - 91.408
+     - 102.83
+     - 101.22
+   * - ``ugf255_mhz (pin=0.7)``
+     - 23.226
+     - 15.339
+     - 15.501
+     - 29.419
+     - 26.288
+     - 16.279
+     - 15.184
+   * - ``pm_deg (pin=0.7)``
+     - 104.32
+     - 74.606
+     - 95.348
+     - 95.398
+     - 86.68
+     - 102.83
+     - 101.22
+   * - ``vref_por_error_deg (pin=0.7)``
+     - -17.192
+     - 18.502
+     - 18.365
+     - -29.206
+     - -7.542
+     - 21.639
+     - 17.207
+   * - ``probe_error_deg (pin=0.7)``
+     - -8.507e-05
+     - -4.5238e-05
+     - -4.9196e-05
+     - -0.00018264
+     - -0.00018771
+     - -4.1275e-05
+     - -4.8831e-05
+   * - ``gain1_low (pin=5.0)``
+     - 0.027858
+     - 4.3981
+     - 0.55678
+     - 1.1125
+     - 1.2254
+     - 0.50911
+     - 0.53393
+   * - ``gain128_low (pin=5.0)``
+     - 1.2759
+     - 43.838
+     - 20.093
+     - 27.578
+     - 30.914
+     - 17.753
+     - 19.438
+   * - ``pm128_deg (pin=5.0)``
+     - 150.49
+     - 106.1
+     - 107.35
+     - 108.59
+     - 103.43
+     - 114.36
+     - 112.77
+   * - ``ugf128_mhz (pin=5.0)``
+     - 6.2725
+     - 22.727
+     - 20.565
+     - 42.693
+     - 35.65
+     - 21.657
+     - 20.378
+   * - ``gain255_low (pin=5.0)``
+     - 2.1713
+     - 46.806
+     - 31.739
+     - 40.663
+     - 44.755
+     - 28.966
+     - 31.878
+   * - ``pm255_deg (pin=5.0)``
+     - 131.99
+     - 105.92
+     - 106.33
+     - 108.13
+     - 102.83
+     - 113.22
+     - 111.94
+   * - ``ugf255_mhz (pin=5.0)``
+     - 12.843
+     - 21.49
+     - 20.625
+     - 41.814
+     - 34.905
+     - 22.161
+     - 20.688
+   * - ``pm_deg (pin=5.0)``
+     - 131.99
+     - 89.951
+     - 106.33
+     - 108.13
+     - 102.83
+     - 113.22
+     - 111.94
+   * - ``vref_por_error_deg (pin=5.0)``
+     - 25.186
+     - -14.885
+     - -10.405
+     - -50.319
+     - -30.026
+     - -35.219
+     - -23.828
+   * - ``probe_error_deg (pin=5.0)``
+     - -0.0001072
+     - -6.5435e-05
+     - -4.4658e-05
+     - -0.00059104
+     - -0.00051184
+     - -5.2363e-05
+     - -5.4253e-05
+   * - ``pm1_deg (pin=0.7)``
+     -
+     - 74.606
+     - 117.64
+     - 95.398
+     - 86.68
+     - 125.1
+     - 125.82
+   * - ``ugf1_mhz (pin=0.7)``
+     -
+     - 14.857
+     - 7.5678
+     - 17.855
+     - 20.258
+     - 6.1129
+     - 5.6517
+   * - ``pm1_deg (pin=5.0)``
+     -
+     - 89.951
+     -
+     - 153.88
+     - 141.99
+     -
+     -
+   * - ``ugf1_mhz (pin=5.0)``
+     -
+     - 12.363
+     -
+     - 4.1977
+     - 6.9444
+     -
+     -
+   * - Exit status
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU s
+     - 20
+     - 80
+     - 22
+     - 20
+     - 44
+     - 43
+     - 21
+
+A code whose loop gain stays below 1 at every frequency prints its gain and no
+margin. ``vref_por_error_deg`` is the error of a margin read from the drive of
+``vref_por`` alone, which the bench takes out with a second run.

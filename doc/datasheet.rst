@@ -209,17 +209,21 @@ so its impact-ionisation current still returns through the sense resistors.
 An amplifier drives its gate and holds the branches' drains at 5/12 of
 ``vref_por`` (0.50 V), whatever the pin does: a PMOS pair compares the drains
 with that reference and a PMOS source follower drives the gate. The
-amplifier draws 80 uA, and its loop crosses at 20 to 30 MHz with at least
-45 deg of margin at codes 1, 128 and 255. While no current flows (calibration,
-code 0, ``disable``, a pin below 0.6 V, and before ``power_good``) the cascode
-is off and the drains sit at the reference.
+amplifier draws 80 uA. Its loop crosses at 15 to 55 MHz at codes 128 and 255
+at tt, ss_cold and ff_hot. It keeps at least 74 deg of phase margin at codes
+1, 128 and 255, with the pin at 0.7 or 5.0 V, at those corners and the seven
+crossings of the corners (``casc_loop``, extracted bank, the CI run of
+25 December 2026). A zero in its compensation holds code 1, whose 50 uA
+leaves the drains slow. While no current flows (calibration, code 0,
+``disable``, a pin below 0.6 V, and before ``power_good``) the cascode is off
+and the drains sit at the reference.
 
 Over 0.7 to 5.0 V on the pin at code 255 the drains move by 1.92, 1.54 and 2.36 mV
-and vgate by 0.065, 0.032 and 0.133 mV (tt, ss_cold and ff_hot, ``comp``, extracted bank, the CI run of 24 December 2026). Slow changes of the pin therefore
+and vgate by 0.065, 0.032 and 0.133 mV (tt, ss_cold and ff_hot, ``comp``, extracted bank, the CI run of 25 December 2026). Slow changes of the pin therefore
 leave the current where it is. A 1 V/us ramp from 0.7 to 5.0 V and back moves
-iout by up to 0.58, 0.41 and 0.84 LSB at code 255 and 0.26, 0.23 and 0.33 LSB at code 128
+iout by up to 0.52, 0.36 and 0.79 LSB at code 255 and 0.24, 0.20 and 0.31 LSB at code 128
 (tt, ss_cold, ff_hot). Dips from 1.5 V to 0.7, 0.8 and 1.0 V with 200 ns
-edges return with a peak of at most 2.17, 1.63 and 3.17 LSB at code 255 and 0.95, 0.84 and 1.23 LSB at code 128
+edges return with a peak of at most 1.90, 1.45 and 2.97 LSB at code 255 and 0.92, 0.77 and 1.13 LSB at code 128
 (tt, ss_cold and ff_hot, ``pin``, extracted bank, the same CI run). The peak is a spike of about 10 ns at the start of the rising
 edge: the edge drives about 5.6 uA into the cascode's gate through its
 1.4 pF of gate-drain capacitance, faster than the follower can hold the
@@ -239,35 +243,36 @@ The pin's small-signal impedance (``zout`` bench, tt, extracted bank, ``signoff 
    * - 1
      - 122 MOhm
      - 122 kOhm
-     - 1150 Ohm
+     - 1120 Ohm
    * - 128
      - 102 MOhm
-     - 98 kOhm
-     - 155 Ohm
+     - 88 kOhm
+     - 130 Ohm
    * - 255
      - 75 MOhm
-     - 64 kOhm
-     - 100 Ohm
+     - 48 kOhm
+     - 85 Ohm
 
 Below about 1 MHz the two loops set the impedance, and it falls with frequency
-as a capacitance would. The pin's own capacitance, read at 1 GHz, is 1.2 to
-1.8 pF, with 0.5 to 14 mS of conductance beside it.
+as a capacitance would. The pin's own capacitance, read at 1 GHz, is 1.1 to
+1.8 pF, with 0.4 to 14 mS of conductance beside it.
 
-Between about 10 and 50 MHz the pin's conductance is negative, because the
-gate amplifier's output looks inductive below its loop's crossing: down to
--2.4 mS near 35 MHz at code 255 and -1.7 mS near 45 MHz at code 128 (tt),
-and -2.7 mS near 32 MHz at code 255 at ff_hot (``zout`` at each corner,
-``signoff sim``). A laser on the pin, tens of Ohms, outweighs it by far. An
-undamped inductor between the pin and the laser does not: with the pin's
-1.8 pF it can resonate in that range and ring. If you modulate the laser
-through a bias-T, use a ferrite that is resistive from 10 to 100 MHz, or put
-200 Ohm or less across the inductor, and keep the path's impedance far above
-the laser's at the modulation frequencies. Figure 6 gives |Zout| over the
-whole range.
+Between about 5 and 125 MHz the pin's conductance is negative at codes 128
+and 255, because there the gate amplifier's output impedance rises with
+frequency, as an inductance's would: down to -1.2 mS near 56 MHz at code 255
+and -1.6 mS near 79 MHz at code 128 (tt), -2.9 mS near 100 MHz at code 128
+at ss_cold and -0.9 mS near 56 MHz at code 128 at ff_hot (``zout`` at each
+corner, ``signoff sim``). At code 1 it stays above -0.1 mS. A laser on the
+pin, tens of Ohms, outweighs it by far. An undamped inductor between the pin
+and the laser does not: with the pin's 1.8 pF it can resonate in that range
+and ring. If you modulate the laser through a bias-T, use a ferrite that is
+resistive from 5 to 150 MHz, or put 200 Ohm or less across the inductor, and
+keep the path's impedance far above the laser's at the modulation
+frequencies. Figure 6 gives the magnitude of Zout over the whole range.
 
 .. figure:: zout.png
 
-   Figure 6. |Zout| at ``iout`` against frequency at codes 1, 128 and 255, tt,
+   Figure 6. Magnitude of Zout at ``iout`` against frequency at codes 1, 128 and 255, tt,
    extracted bank (``zout`` bench, drawn by ``make plots``).
 
 Calibration timing
@@ -308,10 +313,11 @@ figure). Figure 1 shows the tt run.
 Power-on reset and supply order
 -------------------------------
 
-``power_good`` rises near 2.72 V and falls about 120 mV lower (bench ``por``,
-figures under Results). It also stays low while DVDD is below about 1.3 V,
-while ``vref_por`` is below about 1.0 V and while ``ibias`` carries less than
-31 to 50 % of its 10 uA (a DC sweep of por alone, schematic), and it falls
+``power_good`` rises near 2.72 V and, on the por bench's 0.1 V/us ramps,
+falls about 120 mV lower (figures under Results). The comparator's delay is
+part of both figures, so a slower supply change sees less hysteresis. It also
+stays low while DVDD is below about 1.3 V, while ``vref_por`` is below about
+1.0 V and while ``ibias`` carries less than 31 to 50 % of its 10 uA (a DC sweep of por alone, schematic), and it falls
 again when any of them drops. While it is low, every level shifter into the
 AVDD domain is forced low, so every branch gate is clamped whatever the logic
 does, and the logic is held in reset.
@@ -407,7 +413,7 @@ table below.
 Results
 -------
 
-Every figure below comes from one run: the clean-clone CI run of this version on 24 December 2026 (.ci/run with an empty HOME and nothing beside the clone). The
+Every figure below comes from one run: the clean-clone CI run of this version on 25 December 2026 (.ci/run with an empty HOME and nothing beside the clone). The
 View column says what was simulated:
 
 - extracted: the whole circuit or its core, with the sense bank as the drawn
@@ -441,7 +447,7 @@ for the cases that its design reviews raised.
      - at most 0.6
      - 0.159
      - 0.158
-     - 0.178
+     - 0.151
      - extracted
      - ``cal``
    * - Residual offset, stretch (mV)
@@ -453,14 +459,14 @@ for the cases that its design reviews raised.
      - ``model``
    * - Worst DNL over all codes at 1.5 V, 8 samples (LSB)
      - at most 0.8
-     - 0.243
-     - 0.249
-     - 0.251
+     - 0.304
+     - 0.314
+     - 0.309
      - extracted
      - ``dnl``
    * - Worst DNL, the drawn bank's own configuration, 8 samples (LSB)
      - at most 0.8
-     - 0.243
+     - 0.304
      -
      -
      - extracted
@@ -481,16 +487,16 @@ for the cases that its design reviews raised.
      - ``comp``
    * - Output noise, code 255, 1 kHz to 10 MHz, estimate from .noise (uA rms)
      - at most 15
-     - 2.433
-     - 2.060
-     - 2.873
+     - 2.419
+     - 2.052
+     - 2.852
      - extracted
      - ``noise``
    * - Power-up to calibrated code-128 current (us)
      - at most 30
+     - 18.245
      - 18.244
-     - 18.214
-     - 18.274
+     - 18.299
      - extracted
      - ``top``
    * - Rising reset threshold (V)
@@ -500,7 +506,7 @@ for the cases that its design reviews raised.
      - 2.723
      - schematic
      - ``por``
-   * - Reset hysteresis (mV)
+   * - Reset hysteresis on 0.1 V/us ramps (mV)
      - at least 50
      - 120.0
      - 120.6
@@ -530,9 +536,9 @@ for the cases that its design reviews raised.
      - ``top``
    * - Phase margin of the current loop, worst of codes 1 and 255 (deg)
      - at least 45
-     - 77.769
-     - 78.492
-     - 77.19
+     - 77.762
+     - 78.487
+     - 77.181
      - extracted
      - ``loop``
    * - Model full scale against transistors at trim code 16 (%)
@@ -565,7 +571,7 @@ for the cases that its design reviews raised.
      - ``sar_flow``
    * - Worst hold slack, slow and fast with a 5 % derate (ns)
      - at least 0
-     - 0.144
+     - 0.120
      -
      -
      - logic
@@ -593,9 +599,9 @@ for the cases that its design reviews raised.
      - ``noise_ka``
    * - iout while DVDD is absent after AVDD (uA)
      - at most 5
-     - 0.084
-     - 0.107
-     - 0.076
+     - 0.096
+     - 0.088
+     - 0.061
      - extracted
      - ``order``
    * - Code-128 current after DVDD comes up last (%)
@@ -637,14 +643,14 @@ for the cases that its design reviews raised.
      - within 50
      - 4.768
      - 15.177
-     - -15.65
+     - -15.650
      - extracted
      - ``latch_cal``
    * - Largest iout before power_good, references on from the start or following AVDD (uA)
      - at most 5
-     - 1.076
-     - 2.304
-     - 0.684
+     - 1.029
+     - 2.307
+     - 0.685
      - extracted
      - ``ramp``
    * - iout with AVDD absent, DVDD present or absent, pin swept to 5.0 V, code 255 (uA)
@@ -670,44 +676,44 @@ for the cases that its design reviews raised.
      - ``model``
    * - Model noise at code 255 against the noise bench's deck, worst of three densities and the rms (%)
      - within 10
-     - -5.203
-     - -3.751
-     - -7.635
+     - -4.672
+     - -3.379
+     - -6.942
      - model
      - ``model``
    * - Peak above the code's current after a 5 us pin dropout to 0 V or 0.2 V, codes 128 and 255 (LSB)
      - at most 1
      - 0.082
-     - 0.111
-     - 0.432
+     - 0.108
+     - 0.437
      - extracted
      - ``dropout``
    * - Disable to iout below 5 uA, code 255, clock running or stopped (us)
      - at most 1
-     - 0.147
+     - 0.148
      - 0.164
-     - 0.128
+     - 0.127
      - extracted
      - ``disable``
    * - iout while disabled, from 1 us after disable rises (uA)
      - at most 5
-     - 0.035
-     - 0.044
-     - 0.025
+     - 1.061
+     - 0.631
+     - 1.284
      - extracted
      - ``disable``
    * - Disable falling to within 1 % of the code-255 current (us)
      - at most 10
-     - 1.602
-     - 1.532
-     - 1.702
+     - 1.599
+     - 1.531
+     - 1.708
      - extracted
      - ``disable``
    * - Peak above the code-255 current after disable falls (LSB)
      - at most 1
-     - 0.285
-     - 0.415
-     - 0.142
+     - 0.280
+     - 0.414
+     - 0.136
      - extracted
      - ``disable``
    * - Trim code kept, ready high and no calibration through both pulses
@@ -719,9 +725,9 @@ for the cases that its design reviews raised.
      - ``disable``
    * - iout during a calibration on request (uA)
      - at most 5
-     - 4.701
-     - 2.765
-     - 4.507
+     - 4.739
+     - 2.789
+     - 4.522
      - extracted
      - ``disable``
    * - Code-255 current after a calibration on request, against before it (%)
@@ -733,16 +739,16 @@ for the cases that its design reviews raised.
      - ``disable``
    * - Largest iout change during 1 V/us pin ramps, 0.7 to 5.0 V and back, codes 128 and 255 (LSB)
      - at most 1
-     - 0.583
-     - 0.412
-     - 0.842
+     - 0.518
+     - 0.358
+     - 0.795
      - extracted
      - ``pin``
    * - Peak above the code's current after dips from 1.5 V to 0.7, 0.8 and 1.0 V, codes 128 and 255 (LSB); unmet, on the pending list
      - at most 1
-     - 2.173
-     - 1.628
-     - 3.169
+     - 1.904
+     - 1.453
+     - 2.970
      - extracted
      - ``pin``
    * - Full-scale error with 50 mOhm and 1 nH in the vss return, vref on vss_sense (%)
@@ -754,9 +760,9 @@ for the cases that its design reviews raised.
      - ``kelvin``
    * - Phase margin of the cascode's own loop, codes 1, 128 and 255, pin at 0.7 and 5.0 V (deg)
      - at least 45
-     - 50.367
-     - 51.573
-     - 47.962
+     - 97.234
+     - 100.537
+     - 87.884
      - extracted
      - ``casc_loop``
    * - Peak above the code-255 current after a power-up at code 255, pin at 0.7 and 5.0 V (LSB)
@@ -776,10 +782,94 @@ for the cases that its design reviews raised.
    * - Peak of the steps from code 0 to 1 and to 255, pin at 0.7 and 5.0 V (LSB)
      - at most 1
      - 0.0029
-     - 0.034
+     - 0.022
      - 0.0063
      - extracted
      - ``casc_step``
+   * - Pin below 0.7 V to fault, laser supply sagging to 1.9 V at code 255 (us)
+     - at most 100
+     - 39.634
+     - 39.531
+     - 39.490
+     - extracted
+     - ``headroom``
+   * - Restarts of the current before fault, the laser's supply staying short
+     - at most 3
+     - 3
+     - 3
+     - 3
+     - extracted
+     - ``headroom``
+   * - iout from 1 us after fault until disable, the laser's supply back at 3.3 V (uA)
+     - at most 5
+     - 0.097
+     - 0.078
+     - 0.108
+     - extracted
+     - ``headroom``
+   * - fault low from 2 us after the release of a 10 us disable pulse
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted
+     - ``headroom``
+   * - That release to within 1 % of the code-255 current (us)
+     - at most 1000
+     - 2.783
+     - 2.710
+     - 2.878
+     - extracted
+     - ``headroom``
+   * - Peak above the code-255 current after that release (LSB)
+     - at most 1
+     - 2e-04
+     - 3e-04
+     - 0.0025
+     - extracted
+     - ``headroom``
+   * - No fault and the current back after a 5 us dropout of the laser's supply
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted
+     - ``headroom``
+   * - Peak above the code-255 current after that dropout, whole circuit with its logic (LSB)
+     - at most 1
+     - 2e-04
+     - 4e-04
+     - -4e-04
+     - extracted
+     - ``headroom``
+   * - Step to code 255 into an open laser to fault (us)
+     - at most 100
+     - 32.656
+     - 32.645
+     - 32.158
+     - extracted
+     - ``open``
+   * - Release of a 10 us disable pulse, laser still open, to fault again (us)
+     - at most 100
+     - 31.653
+     - 31.649
+     - 31.655
+     - extracted
+     - ``open``
+   * - iout from 1 us after each rise of fault, the laser's contact closing (uA)
+     - at most 5
+     - 0.117
+     - 0.096
+     - 0.129
+     - extracted
+     - ``open``
+   * - fault low through power-up, code 0 and a 2 us disable pulse, laser open
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted
+     - ``open``
 
 Full scale at the resistor corners
 ----------------------------------

@@ -409,7 +409,7 @@ block, find the rows that cover it and rerun their benches.
        drives vcasc, 80 uA in all, the follower bias's budget. While the bank
        carries no current (calibration, code 0, disable, a low pin, before
        power_good) it turns the cascode off and holds the drains at the
-       reference. Its own loop crosses near 20 to 30 MHz.
+       reference.
      - ``comp`` prints the drains' and vgate's motion over 0.7 to 5.0 V at
        every corner; ``pin`` (``pin_ramp``, ``pin_dip``); ``casc_loop``
        (``cascode_stability``, at least 45 deg at codes 1, 128 and 255, pin
@@ -479,4 +479,10 @@ block, find the rows that cover it and rerun their benches.
        first operating point), ``casc_loop`` 12, ``drift`` 6, ``comp`` 5 and
        3 or fewer in the others; the drawn bank's configuration, 128 in
        its ``dnl`` at tt (the same samples). Zero is not reached.
+   * - T6
+     - serious
+     - ``casc_loop`` at fs_hot: 28.8 deg at code 1, pin 0.7 V.
+     - A zero: 11.8 kOhm in series with 0.59 pF.
+     - ``cascode_stability_crossings``, every crossing, CI.
+     - CI, 25 December 2026: at least 74.6 deg.
 

@@ -680,14 +680,14 @@ A wide follower drags its own gate
 The pin's dips stay above 1 LSB
 -------------------------------
 
-:Symptom: With the gate amplifier as built, the ramps stay within 0.58, 0.41
-   and 0.84 LSB at code 255 (tt, ss_cold, ff_hot), but the dip to 0.7 V
-   returns with 2.17, 1.54 and 3.16 LSB over the code's current, always as a
+:Symptom: With the gate amplifier as built, the ramps stay within 0.52, 0.36
+   and 0.79 LSB at code 255 (tt, ss_cold, ff_hot), but the dip to 0.7 V
+   returns with 1.90, 1.45 and 2.97 LSB over the code's current, always as a
    spike of about 10 ns at the start of the rising edge.
 :Cause: The spike is the follower's 1/gm times the 5.6 uA that the edge
    pushes into vcasc, times the bank's 13 to 17 mS from drain motion to iout.
-   Above the loop's crossing (about 25 MHz) nothing else holds vcasc, and the
-   loop cannot cross higher than the drains' pole at code 1 allows. vcasc's
+   Above the loop's crossing (15 to 35 MHz at code 255) nothing else holds
+   vcasc, and code 1's margin keeps the crossing from rising further. vcasc's
    impedance is about 1 kOhm at 30 MHz; 1 LSB needs about 300 Ohm. Runs of the
    earlier regulated cascode with its follower current doubled and quadrupled
    gave 1.28 and 0.98 LSB at tt. The quadrupled follower alone draws 320 uA,
@@ -984,3 +984,38 @@ The d_cosim shim reports a time reversal at a clock edge
 :Run: Copies of the CI run's deck, once with the 10 ns limit and once with
    the logic compiled at 1 ns precision: no error, and every figure equal to
    six digits to those read from the voided run.
+
+The cascode's gate loop loses its margin at code 1 at the crossings
+-------------------------------------------------------------------
+
+:Symptom: ``casc_loop`` at the crossings of the corners, first run after the
+   gate amplifier was added, gave 28.8 deg at code 1 with the pin at 0.7 V at
+   fs_hot and 38.3 deg at ss_cold_rc_low, against the row's 45 deg. At
+   ss_cold_rc_low codes 128 and 255 held only 45.6 and 45.9 deg, and at
+   fs_hot code 1 with the pin at 5.0 V 47.8 deg. At tt, ss_cold and ff_hot
+   the worst was 48.0 deg.
+:Cause: At code 1 the cascode carries 50 uA, so the drains follow vcasc
+   slowly (25 deg of lag near 20 MHz at fs_hot), on top of the follower's
+   own lag into the cascode's gate. The 0.3 pF dominant pole put the crossing
+   near 20 MHz, where that lag left too little phase. At tt the margin held
+   because the amplifier's output sits near 0.1 V at code 1, where the
+   mirror load leaves saturation and the loop gain falls to 2.5. At fs_hot
+   the output sits at 0.29 V and the gain stays at 18, and at
+   ss_cold_rc_low the low capacitance raises the crossing to 30 MHz. The
+   loop had run only at tt, ss_cold and ff_hot. The bench itself failed at
+   fs_hot, where the amplifier's output, started at 0.1 V, sent code 128 to a
+   transient operating point, which the bench's script refuses.
+:Fix: 11.8 kOhm in series with a 0.59 pF dominant-pole capacitor, a zero at
+   23 MHz. A larger capacitor alone (0.82 pF) reached 58.0 deg but took the
+   1 V/us ramp to 1.03 LSB at ff_hot, over the ``pin_ramp`` row. 8.9 kOhm
+   with 0.59 pF gave 69.9 deg and 9.9 kOhm with 0.46 pF 62.0 deg. As built,
+   the worst margin at any corner or crossing is 74.6 deg (fs_hot, code 1,
+   0.7 V), with at least 18 dB of gain margin, and the dips at code 255 fell
+   from 2.17, 1.63 and 3.17 to 1.90, 1.45 and 2.97 LSB (tt, ss_cold,
+   ff_hot). The bench starts the amplifier's output at vss, from which every
+   corner and crossing converges without a transient operating point. The
+   row ``cascode_stability_crossings`` in ``signoff/aubris_crossings.toml``
+   holds the crossings to 45 deg in CI.
+:Run: ``signoff sim`` of ``casc_loop`` at every corner and crossing, pin at
+   0.7 and 5.0 V, and of ``pin`` at tt, ss_cold and ff_hot, extracted bank,
+   on copies of this version with each compensation.

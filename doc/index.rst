@@ -116,8 +116,10 @@ bench at one corner with::
 
     make bench BENCH=loop CORNER=ss_cold
 
-``make crossings`` runs the block benches, ``dropout`` and ``top`` at the
-crossings of the corners, outside the sign-off. ``make plots`` runs ``top``,
+``make crossings`` runs the block benches, ``dropout``, ``top``, ``pin`` and
+``casc_loop`` at the crossings of the corners, outside the sign-off. The
+sign-off runs ``casc_loop`` at the crossings itself
+(``signoff/aubris_crossings.toml``). ``make plots`` runs ``top``,
 ``dnl`` (with and without mismatch), ``comp`` and ``noise`` where their runs
 in ``build/sim`` are missing or older than their decks, and draws the
 datasheet's curves from them.

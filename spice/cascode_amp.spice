@@ -66,11 +66,11 @@ XM3 error mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd
 XM4 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Dominant pole and zero
-* 0.59 pF sets the crossing, 15 to 55 MHz at codes 128 and 255. 11.8 kOhm in
-* series adds a zero at 23 MHz. It gives back the phase that the drains lose
-* at code 1, where 50 uA leaves them slow (25 deg near 20 MHz at fs and 85 C),
-* and that the follower loses into the cascode's gate, so code 1 keeps over
-* 70 deg with the amplifier's full gain.
+* 0.59 pF sets the crossing, 15 to 55 MHz at codes 128 and 255 at tt,
+* ss_cold and ff_hot. 11.8 kOhm in series adds a zero at 23 MHz. It gives
+* back the phase that the drains lose at code 1, where 50 uA leaves them slow
+* (25 deg near 20 MHz at fs and 85 C), and that the follower loses into the
+* cascode's gate, so code 1 keeps over 70 deg with the amplifier's full gain.
 XRZ error zero vss sky130_fd_pr__res_high_po w=0.69 l=24
 XCX zero vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
