@@ -341,7 +341,7 @@ inputs at 0 V, and that case was not simulated.
 Code steps
 ----------
 
-Each step up settles without overshoot, below 3e-5 LSB (bench ``top``). A step
+Each step up settles with at most 0.04 LSB of overshoot (bench ``top``). A step
 down peaks for a fraction of a nanosecond. The enable edges couple through the
 gate switches into ``vgate`` and the branch gates, the branches draw the drain
 node's charge, and the laser, behind its 1 nH bond wire in the bench, refills
@@ -356,22 +356,20 @@ above full scale in about 0.2 ns.
      - ss_cold
      - ff_hot
    * - 255 to 0, peak (mA)
-     - 14.11
-     - 12.84
-     - 15.85
+     - 13.64
+     - 12.39
+     - 15.31
    * - 255 to 0, above the full scale (LSB)
-     - 26.7
-     - 24.2
-     - 28.9
+     - 17.0
+     - 15.0
+     - 18.0
    * - 128 to 0, above code 128 (LSB)
-     - 4.3
-     - 3.8
-     - 4.5
+     - 2.6
+     - 2.3
+     - 2.8
 
-The figures are from the CI run. Before the pin monitor and the disable
-input were added, the 255 to 0 peak was 13.97, 12.63 and 15.69 mA. That
-change put two more gates in the path from zero to the vgate clamp, which
-may explain the rise of 1 to 4 LSB, but no run has isolated the cause.
+The figures and the overshoot of the steps up are from the CI run of
+25 December 2026, with the bank extracted.
 
 A step up first drives the pin the other way. In the tt run of ``top`` (Figure
 1, read from its waveform) the current reversed for about a nanosecond by up to
